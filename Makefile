@@ -1,0 +1,44 @@
+# Monopitch library build
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := tap fa_1
+CONFIG := signoff/monopitch.toml
+
+.PHONY: all venv views extract test unit signoff update-views clean
+
+all: extract
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# draw every cell and write its abstract
+views: venv
+	$(PY) -m monopitch.layout.build --gds build/gds --lef build/lef $(CELLS)
+
+# extract every cell with signoff's own extraction
+extract: views
+	signoff extract $(CONFIG) $(CELLS)
+
+unit: venv
+	$(PY) -m pytest tests
+
+signoff: extract
+	signoff run $(CONFIG)
+
+test: extract
+	$(PY) -m pytest tests
+	signoff run $(CONFIG)
+
+# copy the rebuilt abstracts over the committed ones
+update-views: views
+	cp build/lef/*.lef lef/
+
+clean:
+	rm -rf build

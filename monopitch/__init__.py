@@ -1,0 +1,1 @@
+"""Monopitch standard cells for SKY130."""

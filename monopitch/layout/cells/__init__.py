@@ -1,0 +1,12 @@
+"""Cell layout modules, one per cell."""
+
+import importlib
+
+CELLS = ("tap", "fa_1")
+
+
+def draw(name):
+    """Draw one cell and return its canvas."""
+    if name not in CELLS:
+        raise KeyError(f"no layout module for cell {name}")
+    return importlib.import_module(f"monopitch.layout.cells.{name}").draw()
