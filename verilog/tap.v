@@ -1,4 +1,4 @@
-// tap: well tap, no logic
+// tap: well tap
 `timescale 1ns / 1ps
 module tap (
 `ifdef USE_POWER_PINS

@@ -36,6 +36,7 @@ VIA_MET_ENCLOSE = 55
 VIA_MET_ENCLOSE_END = 85
 
 CONTACT_PITCH = LICON + LICON_SPACE
+GATE_HALF = tp.GATE_LENGTH // 2
 DEFAULT_GAP = tp.CONTACTED_GATE_PITCH - tp.GATE_LENGTH
 
 
@@ -108,12 +109,22 @@ def check_fet(kind, w, l, fingers, gaps, contacts, contact_rows, gate_contacts):
     return width, length, gap_list, pattern, pads
 
 
+def check_poly_extension(value):
+    extension = nm(value)
+    if extension < POLY_PAST_DIFF:
+        raise ParameterError(f"poly extension {value} um is under {POLY_PAST_DIFF / 1000} um past the diffusion (poly.8)")
+    return extension
+
+
 def fet_shapes(kind, w, l, fingers=1, gaps="", contacts="", contact_rows=1, gate_contacts="",
-               poly_below=POLY_PAST_DIFF / 1000, poly_above=POLY_PAST_DIFF / 1000):
+               poly_below=POLY_PAST_DIFF / 1000, poly_above=POLY_PAST_DIFF / 1000, shifts=""):
     """Shapes of one transistor row, diffusion from y = 0 to w and from x = 0."""
     width, length, gap_list, pattern, pads = check_fet(kind, w, l, fingers, gaps, contacts, contact_rows,
                                                       gate_contacts)
-    below, above = nm(poly_below), nm(poly_above)
+    below, above = check_poly_extension(poly_below), check_poly_extension(poly_above)
+    shift_list = [nm(value) for value in numbers(shifts)] or [0] * (fingers + 1)
+    if len(shift_list) != fingers + 1:
+        raise ParameterError(f"shifts '{shifts}' must give one value for each of {fingers + 1} diffusions")
     shapes = {name: [] for name in ("diff", "poly", "licon", "li1", "npc", "nsdm", "psdm", "hvtp")}
 
     # gate positions
@@ -135,9 +146,18 @@ def fet_shapes(kind, w, l, fingers=1, gaps="", contacts="", contact_rows=1, gate
     for index, mark in enumerate(pattern):
         if mark != "c":
             continue
-        centre = (edges[2 * index] + edges[2 * index + 1]) // 2
-        x0 = centre - LICON // 2
-        x0 -= x0 % tp.GRID
+        low, high = edges[2 * index], edges[2 * index + 1]
+        if index == 0:
+            x0 = high - LICON_TO_GATE - LICON
+        elif index == fingers:
+            x0 = low + LICON_TO_GATE
+        else:
+            x0 = (low + high) // 2 - LICON // 2
+            x0 -= x0 % tp.GRID
+            x0 += shift_list[index]
+            if x0 - low < LICON_TO_GATE or high - x0 - LICON < LICON_TO_GATE:
+                raise ParameterError(f"contact {index} shifted by {shift_list[index] / 1000} um is under "
+                                     f"{LICON_TO_GATE / 1000} um from a gate (licon.11)")
         for y in rows:
             shapes["licon"].append(box(x0, y, x0 + LICON, y + LICON))
         shapes["li1"].append(box(x0, min(rows) - LI_ENCLOSE_END, x0 + LICON, max(rows) + LICON + LI_ENCLOSE_END))
@@ -264,7 +284,7 @@ class Fet(ShapesPCell):
 
     def __init__(self):
         super().__init__()
-        self.param("w", self.TypeDouble, "finger width (um)", default=0.52)
+        self.param("w", self.TypeDouble, "finger width (um)", default=DEFAULT_WIDTH[self.kind])
         self.param("l", self.TypeDouble, "gate length (um)", default=0.15)
         self.param("fingers", self.TypeInt, "fingers", default=1)
         self.param("gaps", self.TypeString, "gaps between gates (um, comma separated)", default="")
@@ -273,13 +293,15 @@ class Fet(ShapesPCell):
         self.param("gate_contacts", self.TypeString, "t, b or - for each gate", default="")
         self.param("poly_below", self.TypeDouble, "poly past the diffusion, below (um)", default=0.13)
         self.param("poly_above", self.TypeDouble, "poly past the diffusion, above (um)", default=0.13)
+        self.param("shifts", self.TypeString, "contact shift in each diffusion (um, comma separated)", default="")
 
     def display_text_impl(self):
         return f"{self.kind} w={self.w} l={self.l} x{self.fingers}"
 
     def produce_impl(self):
         shapes, _, _ = fet_shapes(self.kind, self.w, self.l, self.fingers, self.gaps, self.contacts,
-                                  self.contact_rows, self.gate_contacts, self.poly_below, self.poly_above)
+                                  self.contact_rows, self.gate_contacts, self.poly_below, self.poly_above,
+                                  self.shifts)
         self.insert(shapes)
 
 
@@ -321,11 +343,18 @@ class WellTap(ShapesPCell):
         self.insert(well_tap_shapes(self.kind, self.width))
 
 
+def check_fet_params(kind, params):
+    return fet_shapes(kind, params.get("w", DEFAULT_WIDTH[kind]), params.get("l", 0.15), params.get("fingers", 1),
+                      params.get("gaps", ""), params.get("contacts", ""), params.get("contact_rows", 1),
+                      params.get("gate_contacts", ""), params.get("poly_below", 0.13), params.get("poly_above", 0.13),
+                      params.get("shifts", ""))
+
+
+DEFAULT_WIDTH = {"nfet": 0.52, "pfet": 0.79}
+
 CHECKS = {
-    "nfet": lambda p: check_fet("nfet", p.get("w", 0.52), p.get("l", 0.15), p.get("fingers", 1), p.get("gaps", ""),
-                                p.get("contacts", ""), p.get("contact_rows", 1), p.get("gate_contacts", "")),
-    "pfet": lambda p: check_fet("pfet", p.get("w", 0.79), p.get("l", 0.15), p.get("fingers", 1), p.get("gaps", ""),
-                                p.get("contacts", ""), p.get("contact_rows", 1), p.get("gate_contacts", "")),
+    "nfet": lambda p: check_fet_params("nfet", p),
+    "pfet": lambda p: check_fet_params("pfet", p),
     "contact_row": lambda p: contact_row_shapes(p.get("pair", "diff"), p.get("length", 0.33)),
     "via_row": lambda p: via_row_shapes(p.get("pair", "li1-met1"), p.get("length", 0.29)),
     "well_tap": lambda p: well_tap_shapes(p.get("kind", "p"), p.get("width", 0.46)),

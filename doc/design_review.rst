@@ -1,0 +1,366 @@
+Design review
+=============
+
+The plan of the library went through two reviews before its central cells were
+drawn. Every finding below gives the case that failed, the change made to the
+plan and the test or run that shows the change holds. A finding stays open
+until that test or run exists and passes in CI. So far CI builds the template,
+the PCells and the tap cell, draws fa_1 (not finished yet), and judges them
+with ``signoff run signoff/monopitch.toml``. Where a finding waits for a part
+that is not built, the status names the part and its row in signoff/pending.
+
+First review
+------------
+
+The first review looked for three kinds of failure (ordinary operation, limits
+and mode changes, budgets) and worked each case with short ngspice, Magic,
+netgen and KLayout runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 7 24 14 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - 1
+     - Characterisation overran its share of CI.
+     - Every ngspice process spent about 9.5 s loading the kit's models. With
+       one process per table, 5 x 5 setup and hold tables and a side-state
+       search, the estimate was 38 to 50 minutes on two cores against a
+       budget of 15.
+     - blocker
+     - One ngspice process per cell and corner sweeps all its tables with
+       ``alterparam`` and ``reset``, and one transient carries several edges.
+       Constraint tables are 3 x 3, the side state is found once, and each
+       bisection starts from its neighbour's answer. Decks load only the FET
+       part of the corner (0.2 s). If a corner still does not fit, the ff
+       Liberty leaves CI.
+     - The step times that CI prints.
+     - Open until the characteriser runs in CI (``release:view:liberty``).
+   * - 2
+     - The comparison of the two blocks had no room in CI.
+     - One transient of a whole extracted block (about 2,200 transistors,
+       25 ns at a 1 ps step) took about 32 minutes, and the plan asked for 18.
+     - blocker
+     - Only the carry cone is simulated. CI runs ss_125C_1v60 alone, and
+       ``make compare`` runs the nine points outside CI.
+     - The step times that CI prints.
+     - Open until the comparison exists (``release:study:compare``).
+   * - 3
+     - A mirror carry gate cannot meet carry_stage.
+     - A three-high mirror gate and an inverter came to 0.58 to 0.72 of two
+       kit fa_1 stages at schematic level, even with two-finger devices.
+     - major
+     - The carry passes one AOI21 on the precomputed G10 and P10, then one
+       inverter. In a chain of three this came to 0.28 to 0.50. The limit
+       stays at 0.5, and the area goal of dbfa_1 rises to 1.2 times two kit
+       fa_1.
+     - Spec row carry_stage.
+     - Open until dbfa_1 and its bench exist (``release:cell:dbfa_1``,
+       ``release:bench:carry``).
+   * - 4
+     - The pin order of the LEF had no source.
+     - A LEF that lists pins in the order of the layout labels has an
+       arbitrary order, and signoff's ``lvs`` then fails every cell on port
+       order.
+     - major
+     - The .subckt line of the CDL is the only port order. The LEF writer and
+       the Verilog writer take theirs from it.
+     - tests/test_ports.py, which compares the three orders of every cell,
+       and the port order in signoff's ``lvs``.
+     - The LEF writer takes its pins from the CDL. Open until
+       tests/test_ports.py runs in CI.
+   * - 5
+     - The comparison probed nets that lose their names.
+     - KLayout's DEF reader labels only pins, so after Magic extraction the
+       output of the B[0] operand latch is an unnamed node.
+     - major
+     - The comparison netlists are built from the routed netlist, the cells'
+       extracted netlists and the SPEF from OpenROAD, so every net keeps its
+       name.
+     - A unit test that every probed node exists.
+     - Open until the comparison exists (``release:study:compare``).
+   * - 6
+     - Measured leakage was mostly gmin.
+     - Two kit fa_1 at ss and -40 C read 28.6 pA at the default gmin and
+       1.9 pA at 1e-15.
+     - major
+     - Every deck that the project writes sets ``.option gmin=1e-15``.
+     - A unit test that measures one cell at 1e-15 and at 1e-18 and fails
+       above 1 %.
+     - Open until the characteriser exists (``release:view:liberty``).
+   * - 7
+     - Narrow nfet fingers extract as another device.
+     - Magic extracts an nfet finger under 0.42 um inside areaid.sc as
+       sky130_fd_pr__special_nfet_01v8, so a CDL that calls a 0.36 um finger
+       nfet_01v8 fails netgen on device kinds.
+     - major
+     - The CDL names such fingers sky130_fd_pr__special_nfet_01v8.
+     - tests/test_cdl.py, which checks every device name of every CDL against
+       its width.
+     - Open until tests/test_cdl.py runs in CI.
+   * - 8
+     - The RTL and icg_1 treat a late enable differently.
+     - A level AND in the RTL passes an enable that rises while CLK is high,
+       and icg_1 holds it until CLK falls.
+     - major
+     - The RTL gives every bank a clock-gate module with icg_1's behaviour.
+       The block testbench changes each enable in both clock phases and near
+       both edges.
+     - The block's Icarus testbench.
+     - Open until the testbench exists (``release:block:equivalence``).
+   * - 9
+     - The glitch figure of icg_1 failed a correct cell and missed a dip.
+     - With the latched enable at 1 and GATE falling, a correct GCLK stays
+       high for half a period and was counted as a glitch, while a dip below
+       half supply read zero.
+     - major
+     - Two figures, each at most 0.1 of the CLK edge's 20 to 80 % time: the
+       widest excursion above half supply with the enable latched at 0, and
+       the widest dip below half supply with it latched at 1.
+     - Spec rows icg_glitch_high and icg_glitch_low, and a test in which a
+       model with a planted dip fails.
+     - Open until icg_1 and its bench exist (``release:cell:icg_1``,
+       ``release:bench:icg``).
+   * - 10
+     - Spec rows at nine points overran signoff's time.
+     - About 1,440 bisection runs and 36 model loads came to 43 CPU minutes
+       before any other check.
+     - major
+     - Rows bind at the three signoff corners. ``make sweep`` runs the nine
+       points outside CI, and each point that misses a limit has a row in
+       signoff/pending.
+     - A unit test that compares the sweep page with signoff/pending.
+     - Open until the sweep exists (``release:study:sweep``).
+   * - 11
+     - Only one routed block can be signed off.
+     - The sixteen-stage block holds no fa_1, so ``routed`` fails it on
+       unused cells, and whichever arrangement is not signed off goes
+       unchecked.
+     - minor
+     - The hybrid block is signed off. CI checks the sixteen-stage block in a
+       second run with ``-D arrangement=sixteen --only routed``.
+     - CI's second signoff run.
+     - Open until both blocks exist (``release:block:hybrid``,
+       ``release:block:sixteen``).
+   * - 12
+     - The technology LEF named in the plan is not in the PDK.
+     - ``read_lef`` stops, because $PDK_ROOT holds only the __nom, __min and
+       __max technology LEFs.
+     - minor
+     - The flow reads
+       $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef, the file that
+       signoff reads for the kit.
+     - The block's routing run.
+     - Open until the routing run exists (``release:block:hybrid``).
+   * - 13
+     - The middle gap of the template is 0.595 um, not 0.55 um.
+     - An n finger of 0.52 um with a p finger of 0.84 um puts a poly contact
+       0.195 um from the p-diffusion, where Magic asks for 0.235 um.
+     - minor
+     - The two fingers add up to at most 1.315 um (0.52 um and 0.79 um), and
+       area estimates use 0.48 um for each contacted gate.
+     - Signoff ``drc`` on every drawn cell.
+     - The template limits fingers to 0.52 um and 0.79 um. The tap cell holds
+       no transistor, so the finding is open until fa_1 passes ``drc``
+       (``release:cell:fa_1``).
+   * - 14
+     - The bit-0 fa_1 of the hybrid stack is flipped.
+     - On its FS row, fa_1's COUT lies a full row away from the CIN of the
+       dbfa_1 above it.
+     - minor
+     - fa_1 places COUT where both orientations reach the stage above within
+       one met2 jumper.
+     - The routed hybrid block.
+     - Open until fa_1 and the hybrid block exist (``release:cell:fa_1``,
+       ``release:block:hybrid``).
+
+Second review
+-------------
+
+The second review raised five cases. Cases 1 and 2 concern the latches and
+were simulated on probe latches. Cases 3 to 5 concern parts that do not exist
+yet and were judged against the text of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 30 22 12
+
+   * - #
+     - Case
+     - Held for the plan
+     - Evidence
+     - Change to the plan
+     - Status
+   * - 1
+     - The latch's Q pin is part of its storage loop, so a heavy load on Q
+       can lose a value that arrived within the setup time measured at 5 fF.
+     - yes
+     - With 50 fF on Q and D arriving 133 ps before GATE falls (the setup at
+       5 fF), the plan's latch stores the old 0. The changed latch stores the
+       1, and the latest D it still stores is the same at 5 fF and 50 fF.
+       Run with ``make -C benches/probes`` (decks latch_q_feedback.sp and
+       latch_split_feedback.sp). The figures are in the tables below.
+     - Both latches close their loop with a small inverter of their own from
+       the storage node, and Q is driven by a separate output inverter from
+       the storage node. Setup is also checked at the largest Liberty load.
+     - Not built (``release:check:latch_setup_max_load``).
+   * - 2
+     - Push-out of clock-to-Q from the opening edge does not measure setup
+       and hold at the closing edge.
+     - yes
+     - With GATE high for 2 ns, D falling 1 ns after opening leaves
+       clock-to-Q the same as D falling after closing, so the push-out is
+       zero, yet the latch stores the new 0. Run with ``make -C benches/probes`` (deck
+       latch_opening_edge.sp).
+     - For latches, setup and hold are searched against the closing edge.
+       Setup is the latest D arrival before closing at which D-to-Q grows by
+       at most 10 % and the new value is still held after closing. Hold is
+       the earliest D change after closing at which the old value stays
+       stored and Q is undisturbed.
+     - Not built (``release:check:latch_closing_edge``).
+   * - 3
+     - The operand latches open on the edge that closes the result latches,
+       and nothing checks the race.
+     - yes, from the plan's clocking (not simulated)
+     - The operand banks are transparent while their gated CLK is high and
+       the result bank while CLK is low, so the result latches close as the
+       operand latches open. The fastest operand-to-SUM path (one sum gate of
+       bit 0) races that edge, with the skew of icg_1 and the result clock's
+       inverter between them. The block testbench uses the cells' Verilog
+       models without parasitics, and the comparison holds the operand
+       latches open, so neither sees this path.
+     - The block gets a simulation of the fastest operand-to-SUM path
+       against the closing of the result latches, with routed parasitics, at
+       the three signoff corners and in both arrangements. It fails on a
+       negative hold margin.
+     - Not built (``release:check:result_race``).
+   * - 4
+     - The glitch sweep of icg_1 starts at the cell's own hold time, which no
+       spec row limits.
+     - yes, from the plan's bench (not simulated)
+     - A clock gate with a longer hold time shortens its own sweep, so a
+       glitch from a GATE edge soon after CLK rises is never looked for.
+     - The sweep starts at the hold time of the kit's
+       sky130_fd_sc_hd__dlclkp_1, measured in the same bench at the same
+       corner.
+     - Not built (``release:bench:icg_sweep_start``).
+   * - 5
+     - The RTL has three clock-gated banks, but the clock row has two icg_1.
+     - yes, from the plan's text (not simulated)
+     - The RTL holds one clock-gate module for each of the A, B and result
+       banks, and the generator maps each module to icg_1, which needs three
+       cells where the clock row places two.
+     - The RTL and both builds have three clock-gate modules with three
+       enables (EN_A, EN_B, EN_SUM), so the clock row holds three icg_1.
+     - Not built (``release:block:three_clock_gates``).
+
+Probe latches
+~~~~~~~~~~~~~
+
+The probe latches are schematic-level netlists of kit devices
+(sky130_fd_pr__nfet_01v8 of 0.42 to 0.52 um and sky130_fd_pr__pfet_01v8_hvt of
+0.42 to 0.79 um, all L = 0.15 um). Both are transparent while GATE is high and
+have a clocked input inverter, a clocked feedback inverter, an output inverter
+and a local clock inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Latch
+     - Loop
+     - Q
+   * - plan latch (latch_q_feedback)
+     - The clocked feedback inverter is driven by Q.
+     - Q is a node of the storage loop.
+   * - changed latch (latch_split_feedback)
+     - The clocked feedback inverter is driven by a small inverter on the
+       storage node.
+     - Q is driven from the storage node and is outside the loop.
+
+Every deck runs at ss_125C_1v60 (``.lib`` section ss of the kit's combined
+models, 1.6 V, 125 C) with ``.option gmin=1e-15`` and one thread. The inputs
+are straight ramps of 100 ps from rail to rail. Times are taken between the
+half-supply crossings, and setup is the time from D to the falling GATE. The
+stored value is read from Q 3 ns after GATE falls. Setup is bisected with 13
+steps between -300 ps and 1 ns. The capture limit is the least setup at which
+the new value is still stored, without the push-out bound.
+
+To run every deck and print its figures, type::
+
+    make -C benches/probes
+
+This takes about 90 s on one core and writes the logs to build/probes.
+
+Case 1 results at ss_125C_1v60, D rising and Q going from 0 to 1:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Plan latch
+     - Changed latch
+   * - D-to-Q with D 2 ns before closing, 5 fF
+     - 195 ps
+     - 205 ps
+   * - Setup at 5 fF
+     - 133 ps
+     - 151 ps
+   * - Capture limit at 5 fF
+     - 125 ps
+     - 134 ps
+   * - D-to-Q with D 2 ns before closing, 50 fF
+     - 760 ps
+     - 772 ps
+   * - Setup at 50 fF
+     - 588 ps
+     - 141 ps
+   * - Capture limit at 50 fF
+     - 477 ps
+     - 133 ps
+   * - Q after closing, 50 fF, D arriving by the setup at 5 fF
+     - 0.00 V (the 1 is lost)
+     - 1.60 V (the 1 is stored)
+
+With Q in the loop, the feedback inverter still sees the old Q when GATE falls
+and drives the storage node back, so the capture limit grows with the load on
+Q. With its own loop inverter, the capture limit of the changed latch moves by
+less than 1 ps between 5 fF and 50 fF. Its setup at 50 fF is shorter than at
+5 fF because the 10 % bound is taken on the longer D-to-Q of the larger load.
+
+Case 2 results at ss_125C_1v60 with 5 fF on Q. GATE stores 0, D rises 1 ns
+before GATE opens, GATE is high for 2 ns, and D falls again:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - D falls
+     - Clock-to-Q, plan latch
+     - Clock-to-Q, changed latch
+     - Q after closing, plan latch
+     - Q after closing, changed latch
+   * - 3 ns after opening (1 ns after closing)
+     - 173.5 ps
+     - 183.1 ps
+     - 1.60 V
+     - 1.60 V
+   * - 1 ns after opening
+     - 173.5 ps
+     - 183.1 ps
+     - 0.00 V
+     - 0.00 V
+
+A push-out search from the opening edge accepts the D change 1 ns after
+opening, although the value at the opening edge is not stored. Searched
+against the closing edge, the same deck finds a hold of -111 ps for the plan
+latch and -138 ps for the changed latch. That is the earliest D fall, before
+GATE crosses half supply, at which the 1 stays stored and Q stays within 10 %
+of the supply.

@@ -1,0 +1,173 @@
+Row template
+============
+
+Every cell of the library is drawn in one row template, 0.46 um wide per site and 2.38 um high. A row holds an n-diffusion band at the bottom, a p-diffusion band in the n-well at the top and one row of poly contacts between them. VGND runs on a met1 rail along the bottom edge of an N row and VPWR along its top edge, and rows alternate N and FS so that neighbouring rows share their rails and their n-wells. Signal pins are on li1 at the vertical tracks, and met1 is routed horizontally over the cells.
+
+All lengths below are in micrometres. The rule values are those of the sky130A PDK on this machine, taken from the drc section of its Magic technology file and from its KLayout deck (sky130A_mr). Where the two decks name a rule differently, both names are given (difftap.3 in KLayout is diff/tap.3 in Magic).
+
+Numbers
+-------
+
+The status column says how each number has been shown to hold. "drc" is signoff's drc check, which runs Magic with its full rules and the KLayout deck on the drawn cell. "abutment" is signoff's abutment check, which places the drawn cells side by side and in flipped rows and runs the same decks on the array. "derived" means the number follows from the rules by arithmetic and from the unit tests of the template, and no drawn cell has put it through either deck yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 36 24
+
+   * - item
+     - value
+     - kit rules
+     - status
+   * - unit site ``monopitch``
+     - 0.46 x 2.38
+     - one vertical track wide, seven met1 tracks high
+     - drc and abutment (tap), track check
+   * - double site ``monopitch_double``
+     - 0.46 x 4.76
+     - two rows, VGND on both outer edges
+     - track check, no drawn cell yet
+   * - met1 supply rails
+     - 0.48 wide, centred on the row edges
+     - met1.1 (0.14), met1.2 (0.14)
+     - drc and abutment (tap)
+   * - li1 rails
+     - 0.17 wide, centred on the row edges
+     - li.1 (0.17)
+     - drc and abutment (tap)
+   * - rail contacts
+     - one mcon per site at x = 0.23
+     - mcon.1 (0.17), mcon.2 (0.19), met1.4 (0.03), met1.5 (0.06)
+     - drc and abutment (tap)
+   * - met1 tracks
+     - y = 0.17 + 0.34 k, seven per row
+     - met1.1 + met1.2 = 0.28 within the 0.34 pitch
+     - track check
+   * - li1 and met2 tracks
+     - x = 0.23 + 0.46 k
+     - li.1 + li.3 = 0.34 within the 0.46 pitch
+     - track check
+   * - free met1 tracks
+     - y = 0.51, 0.85, 1.19, 1.53, 1.87
+     - met1.2 (0.14) from the rail
+     - unit test, track check
+   * - n-diffusion band bottom
+     - 0.235 above the bottom edge
+     - li.3 (0.17) and li.5 (0.08) from the contact's li1 to the li1 rail, difftap.3 (0.27) across the edge
+     - derived
+   * - p-diffusion band top
+     - 0.235 below the top edge (y = 2.145)
+     - as the n-diffusion band
+     - derived
+   * - diffusion margin at the cell sides
+     - 0.135
+     - difftap.3 (0.27) split between two abutting cells
+     - derived
+   * - gate length
+     - 0.15
+     - poly.1a (0.15)
+     - derived
+   * - middle gap
+     - 0.595
+     - licon.14 (0.19), licon.1 (0.17), licon.9 with psdm.5a (0.235)
+     - derived
+   * - finger budget
+     - 1.315
+     - row height less both band margins and the middle gap
+     - derived
+   * - finger limits
+     - nfet 0.52, pfet 0.79 (sum 1.31)
+     - the finger budget
+     - derived
+   * - least finger widths
+     - nfet_01v8 0.42, special_nfet_01v8 0.36, pfet_01v8_hvt 0.42
+     - the models' width bins at L = 0.15, no DRC rule
+     - derived
+   * - poly contact row
+     - y = 0.945 to 1.115
+     - licon.14 (0.19) above the n-diffusion top at 0.755
+     - derived
+   * - contacted gate pitch
+     - 0.48
+     - licon.8 (0.05) on each side of a licon.1 (0.17) cut, then poly.2 (0.21)
+     - derived
+   * - n contact row
+     - licon at y = 0.345
+     - licon.5a (0.04), licon.5c (0.06), li.5 (0.08), li.3 (0.17) to the rail
+     - derived
+   * - p contact rows
+     - licon at y = 1.525 and 1.865
+     - licon.2 (0.17), otherwise as the n row
+     - derived
+   * - n-well bottom edge
+     - 1.135
+     - difftap.9 (0.34) from n-diffusion, difftap.8 (0.18) around p-diffusion, nwell.1 (0.84), nwell.2a (1.27)
+     - drc and abutment (tap) for the well, derived for the diffusion spacings
+   * - nsdm top edge
+     - 1.04
+     - nsd.5a (0.125) around n-diffusion, nsdm.1 (0.38) to the tap's nsdm at 1.42
+     - derived
+   * - psdm bottom edge
+     - 1.23
+     - psd.5a (0.125) around p-diffusion, psdm.1 (0.38) to the tap's psdm at 0.85
+     - derived
+   * - npc
+     - y = 0.845 to 1.215
+     - licon.6 (0.045), npc.1 (0.27), npc.2 (0.27)
+     - derived
+   * - hvtp
+     - from the n-well edge to the top edge
+     - hvtp.1 (0.38), hvtp.2 (0.38), 0.18 around the pfet
+     - derived
+   * - marker
+     - areaid.sc (81/4) over the whole outline
+     - Magic reads devices under it as standard-cell devices, and licon.11 becomes 0.05 for their gates
+     - drc and abutment (tap)
+   * - drawn grid
+     - 0.005
+     - x.1b (off-grid vertices)
+     - drc (tap), unit test
+
+The n-well window between difftap.9 and difftap.8 runs from 1.095 to 1.175, and the edge at 1.135 leaves 0.04 on each side. The contact li1 ends 0.18 from the li1 rail on both the n and the p side, which is 0.01 more than li.3.
+
+Middle gap and finger budget
+----------------------------
+
+The n and p fingers of a column share one poly contact in the gap between them. The contact must be 0.19 from any diffusion (licon.14) and 0.235 from p-diffusion (licon.9 with psdm.5a), and the cut itself is 0.17 high (licon.1). The middle gap is therefore::
+
+    0.19 + 0.17 + 0.235 = 0.595
+
+Taking 0.235 at the bottom edge, 0.235 at the top edge and the middle gap from the row height leaves the finger budget::
+
+    2.38 - 0.235 - 0.235 - 0.595 = 1.315
+
+The template uses an nfet finger of 0.52 and a pfet finger of 0.79. These add up to 1.31, so 0.005 of the budget is unused. Because the poly contacts of a row cannot be staggered, each contacted gate costs one pad width plus poly.2, which is the 0.48 pitch that area estimates use.
+
+Note that the widest pfet draws its own poly contact 0.235 below its diffusion, at y = 0.950 to 1.120, which is 0.005 above the template's contact row at 0.945 to 1.115. Both positions meet licon.14 and licon.9 with psdm.5a. A cell that joins an n-side and a p-side contact in one li1 strip must allow for the offset.
+
+Rules that only Magic checks
+----------------------------
+
+The KLayout deck has no licon.14, licon.9, licon.11 or poly.7 checks, so the middle gap, the contact rows and the gate pitch rest on Magic's full rules alone. Neither deck checks the implant enclosure of diffusion (nsd.5a, psd.5a) or the hvtp enclosure of a pfet as an enclosure. Magic's own GDS writer grows the implants by 0.125 and hvtp by 0.18 around the devices, and the template and the PCells draw them the same way.
+
+The n-well enclosure of 0.18 is difftap.8 for p-diffusion and difftap.10 for an n-tap. In this PDK's Magic deck, nwell.5 concerns the n-well around deep n-well, which the library does not use.
+
+Routing tracks
+--------------
+
+The track file gives OpenROAD the template's grid on li1, met1 and met2 in both directions, and the sky130hd platform's pitches on met3 to met5 (0.68, 0.92 and 3.40). You load it after the floorplan::
+
+    source flow/make_tracks.tcl
+
+The track check reads the technology LEF of the sky130hd platform, the site LEF and the tap's LEF, lays a floorplan of site ``monopitch`` with ``monopitch_double`` as an additional site, sources the track file and checks every row. You run it from the project's root after building the tap::
+
+    python3 -m monopitch.layout.build tap
+    openroad -no_init -exit flow/check_tracks.tcl
+
+It prints the track grids and one line per row, and exits with status 1 if a row's met1 tracks, free tracks or vertical tracks do not match the template. On OpenROAD 26Q2 it found six unit rows (N and FS alternating) and three double rows starting on the N rows, with seven met1 tracks and five free tracks in every unit row, fourteen and ten in every double row, and the first site centre of every row on a vertical track.
+
+Status of the proof
+-------------------
+
+The signoff run in the build tree (signoff 1.6c) reported no violation for the tap in drc, with Magic's drc(full) style and the KLayout deck with its FEOL, BEOL and off-grid checks, and no violation in abutment on three side-by-side junctions in four rows of 2.38. The tap has rails, the n-well edge, taps and areaid.sc, but no transistor, so every number of the device band is still derived. fa_1 was not built at that run. When fa_1 passes drc and abutment, the device band numbers that it uses move to that status.
+
+The unit tests of the template check the arithmetic above, including one case just past each limit, and compare the PCells' rule constants with both decks.

@@ -1,0 +1,28 @@
+* Small cells for the LEF writer cases. order_ya lists Y before A, order_ay the other way round.
+.SUBCKT order_ya Y A VGND VNB VPB VPWR
+*.PININFO Y:O A:I VGND:B VNB:B VPB:B VPWR:B
+.ENDS order_ya
+
+.SUBCKT order_ay A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
+.ENDS order_ay
+
+.SUBCKT wide A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
+.ENDS wide
+
+.SUBCKT off_track A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
+.ENDS off_track
+
+.SUBCKT stray_label A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
+.ENDS stray_label
+
+.SUBCKT bare_label A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
+.ENDS bare_label
+
+.SUBCKT unpinned A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
+.ENDS unpinned
