@@ -27,13 +27,13 @@ extract: views
 	signoff extract $(CONFIG) $(CELLS)
 
 unit: venv
-	$(PY) -m pytest tests
+	$(PY) -m pytest -v tests
 
 signoff: extract
 	signoff run $(CONFIG)
 
 test: extract
-	$(PY) -m pytest tests
+	$(PY) -m pytest -v tests
 	signoff run $(CONFIG)
 
 # copy the rebuilt abstracts over the committed ones

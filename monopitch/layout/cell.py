@@ -47,11 +47,11 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(db.Text(text, db.Trans(x, y)))
         self.labels.append((text, name, x, y))
 
-    def pin(self, text, metal, x0, y0, x1, y1):
-        """Draw a pin shape on li1, met1 or met2 and label it at its centre."""
+    def pin(self, text, metal, x0, y0, x1, y1, label_x=None):
+        """Draw a pin shape on li1, met1 or met2 and label it at its centre, or at label_x."""
         shape = self.rect(metal, x0, y0, x1, y1)
         self.rect(metal + ".pin", x0, y0, x1, y1)
-        self.label(text, metal + ".label", (x0 + x1) // 2, (y0 + y1) // 2)
+        self.label(text, metal + ".label", (x0 + x1) // 2 if label_x is None else label_x, (y0 + y1) // 2)
         self.pins.setdefault(text, []).append((metal, shape))
         return shape
 

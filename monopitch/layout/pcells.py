@@ -344,10 +344,12 @@ class WellTap(ShapesPCell):
 
 
 def check_fet_params(kind, params):
-    return fet_shapes(kind, params.get("w", DEFAULT_WIDTH[kind]), params.get("l", 0.15), params.get("fingers", 1),
-                      params.get("gaps", ""), params.get("contacts", ""), params.get("contact_rows", 1),
-                      params.get("gate_contacts", ""), params.get("poly_below", 0.13), params.get("poly_above", 0.13),
-                      params.get("shifts", ""))
+    """Check every parameter of a transistor row by drawing it, and return the checked sizes."""
+    args = (kind, params.get("w", DEFAULT_WIDTH[kind]), params.get("l", 0.15), params.get("fingers", 1),
+            params.get("gaps", ""), params.get("contacts", ""), params.get("contact_rows", 1),
+            params.get("gate_contacts", ""))
+    fet_shapes(*args, params.get("poly_below", 0.13), params.get("poly_above", 0.13), params.get("shifts", ""))
+    return check_fet(*args)
 
 
 DEFAULT_WIDTH = {"nfet": 0.52, "pfet": 0.79}

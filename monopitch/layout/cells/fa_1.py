@@ -4,9 +4,10 @@ from monopitch.layout import pcells
 from monopitch.layout import template as tp
 from monopitch.layout.cell import Canvas
 
-SITES = 19
+SITES = 18
 HALF_LICON = pcells.LICON // 2
 HALF_LI = 85
+HALF_PAD = 135
 
 # met1 tracks, nm
 T1, T2, T3, T4, T5 = tp.FREE_MET1_TRACKS
@@ -23,49 +24,59 @@ P_LI = (1785, 2115)
 PAD_LI = (865, 1195)
 P_JUMPER = (1445, 1615)
 
-# Two diffusion strips share one row of gate columns, n below and p above, as in every mirror adder.
-# Each gate: (name, gate net, n drain side net, pitch to the next gate in nm).
+# Both strips put n and p transistors of one input on one gate column, as in every mirror adder.
+# Gate centres are set by the gate contacts: 0.48 um apart, and 0.34 um clear of any li1 that
+# crosses the contact row (the outputs COUTB and SUMB) or rises past it (the p-side jumpers).
 CARRY = {
-    "start": 650,
     "gates": ["iCB", "cA", "cB", "cC", "pA", "pB"],
     "nets": ["COUTB", "A", "B", "CIN", "A", "B"],
-    "pitches": [480, 480, 680, 580, 480],
-    "shifts": [0, 0, 0, 0, 50, 0, 0],
+    "x": [570, 1050, 1530, 2210, 2690, 3170],
+    "pads": [0, 0, 0, 0, 0, 0],
     "contacts": "cc-cccc",
+    "targets": [None] * 7,
     "n_nodes": ["COUT", "VGND", "n1", "COUTB", "X", "VGND", "X"],
     "p_nodes": ["COUT", "VPWR", "p1", "COUTB", "XP", "VPWR", "XP"],
 }
 SUM = {
     "gates": ["qC", "qB", "qA", "sCB", "sB", "sC", "sA", "iSB"],
     "nets": ["CIN", "B", "A", "COUTB", "B", "CIN", "A", "SUMB"],
-    "pitches": [580, 480, 580, 680, 480, 480, 480],
-    "shifts": [0, 50, 0, -50, 0, 0, 0, 0, 0],
+    "x": [4120, 4550, 4980, 5475, 6215, 6695, 7175, 7655],
+    "pads": [-60, 0, 50, 60, 0, 0, 0, 0],
     "contacts": "ccccc--cc",
+    "targets": [None, None, None, 5195, 5875, None, None, None, None],
     "n_nodes": ["VGND", "Z", "VGND", "Z", "SUMB", "m2", "m1", "VGND", "SUM"],
     "p_nodes": ["VPWR", "ZP", "VPWR", "ZP", "SUMB", "q2", "q1", "VPWR", "SUM"],
 }
-END = 340
-BREAK = 270
 
 
-def columns(strip, start):
-    """Gate centres and contact centres (None where uncontacted) of one strip, and its PCell parameters."""
-    gates = [start]
-    for pitch in strip["pitches"]:
-        gates.append(gates[-1] + pitch)
-    left = start - pcells.GATE_HALF - (pcells.LICON_TO_GATE + pcells.LICON + pcells.DIFF_ENCLOSE)
-    params = {
+def strip_params(strip, shifts):
+    pitches = [right - left for left, right in zip(strip["x"], strip["x"][1:])]
+    return {
         "l": 0.15,
-        "fingers": len(gates),
-        "gaps": ",".join(f"{(pitch - tp.GATE_LENGTH) / 1000:.3f}" for pitch in strip["pitches"]),
+        "fingers": len(strip["x"]),
+        "gaps": ",".join(f"{(pitch - tp.GATE_LENGTH) / 1000:.3f}" for pitch in pitches),
         "contacts": strip["contacts"],
-        "shifts": ",".join(f"{shift / 1000:.3f}" for shift in strip["shifts"]),
+        "shifts": ",".join(f"{shift / 1000:.3f}" for shift in shifts),
     }
-    shapes, _, _ = pcells.fet_shapes("nfet", 0.52, **params)
+
+
+def contact_centres(strip, left, shifts):
+    shapes, _, _ = pcells.fet_shapes("nfet", 0.52, **strip_params(strip, shifts))
     cuts = iter(sorted(box.center().x + left for box in shapes["licon"]))
-    sides = [next(cuts) if mark == "c" else (gates[max(index - 1, 0)] + gates[min(index, len(gates) - 1)]) // 2
-             for index, mark in enumerate(strip["contacts"])]
-    return gates, sides, left, params
+    return [next(cuts) if mark == "c" else None for mark in strip["contacts"]]
+
+
+def place_strip(canvas, strip):
+    """Place the n and p rows of one strip; return its contact centres."""
+    left = strip["x"][0] - pcells.GATE_HALF - (pcells.LICON_TO_GATE + pcells.LICON + pcells.DIFF_ENCLOSE)
+
+    # move contacts to their targets
+    natural = contact_centres(strip, left, [0] * len(strip["contacts"]))
+    shifts = [0 if target is None else target - centre for target, centre in zip(strip["targets"], natural)]
+    params = strip_params(strip, shifts)
+    canvas.place("nfet", left, tp.NDIFF_BOTTOM, w=0.52, poly_above=0.6, **params)
+    canvas.place("pfet", left, tp.PDIFF_TOP - tp.PFET_MAX_FINGER, w=0.79, **params)
+    return contact_centres(strip, left, shifts)
 
 
 def draw():
@@ -73,30 +84,19 @@ def draw():
     canvas.row_template()
     width = canvas.width
 
-    carry_gates, carry_sides, carry_left, carry_params = columns(CARRY, CARRY["start"])
-    sum_start = carry_gates[-1] + END + BREAK + END
-    sum_gates, sum_sides, sum_left, sum_params = columns(SUM, sum_start)
-    gates = dict(zip(CARRY["gates"] + SUM["gates"], carry_gates + sum_gates))
-    nets = dict(zip(CARRY["gates"] + SUM["gates"], CARRY["nets"] + SUM["nets"]))
-    carry_side = dict(enumerate(carry_sides))
-    sum_side = dict(enumerate(sum_sides))
-
     # transistors
-    for left, params in ((carry_left, carry_params), (sum_left, sum_params)):
-        canvas.place("nfet", left, tp.NDIFF_BOTTOM, w=0.52, poly_above=0.6, **params)
-        canvas.place("pfet", left, tp.PDIFF_TOP - tp.PFET_MAX_FINGER, w=0.79, **params)
+    carry = place_strip(canvas, CARRY)
+    summed = place_strip(canvas, SUM)
+    names = CARRY["gates"] + SUM["gates"]
+    pads = dict(zip(names, [x + shift for strip in (CARRY, SUM) for x, shift in zip(strip["x"], strip["pads"])]))
+    nets = dict(zip(names, CARRY["nets"] + SUM["nets"]))
 
     # gate contacts, one per gate, in the row between the diffusions
     canvas.rect("npc", 0, tp.NPC_BOTTOM, width, tp.NPC_TOP)
-    reach = {name: list(PAD_LI) for name in gates}
-
-    def pad(name):
-        x = gates[name]
-        canvas.rect("poly", x - 135, PAD_LI[0], x + 135, PAD_LI[1])
+    reach = {name: list(PAD_LI) for name in names}
+    for name, x in pads.items():
+        canvas.rect("poly", x - HALF_PAD, PAD_LI[0], x + HALF_PAD, PAD_LI[1])
         canvas.rect("licon", x - HALF_LICON, tp.POLY_CONTACT_BOTTOM, x + HALF_LICON, tp.POLY_CONTACT_TOP)
-
-    for name in gates:
-        pad(name)
 
     def land(x, track, cut=True):
         y = LANDING[track]
@@ -107,85 +107,91 @@ def draw():
     def gate_landing(name, track):
         low, high = reach[name]
         reach[name] = [min(low, LANDING[track] - HALF_LICON), max(high, LANDING[track] + HALF_LICON)]
-        land(gates[name], track)
+        land(pads[name], track)
 
     def lane(x0, x1, track):
         canvas.rect("met1", min(x0, x1), track - LANE_HALF, max(x0, x1), track + LANE_HALF)
 
-    # inputs on their own met1 lanes
-    lanes = {"A": T2, "B": T3, "CIN": T4}
-    for net, track in lanes.items():
-        members = [name for name in gates if nets[name] == net]
+    def jog(x, low, high):
+        """Join two landings on one column, filled to their width so no notch is left."""
+        canvas.rect("met1", x - LANDING_X, LANDING[low], x + LANDING_X, LANDING[high])
+
+    # inputs on their own met1 lanes, which are their pins
+    for net, track in (("A", T2), ("B", T3), ("CIN", T4)):
+        members = [name for name in names if nets[name] == net]
         for name in members:
             gate_landing(name, track)
-        xs = [gates[name] for name in members]
+        xs = [pads[name] for name in members]
         lane(min(xs), max(xs), track)
         canvas.rect("met1.pin", min(xs), track - LANE_HALF, max(xs), track + LANE_HALF)
         label_x = next(tp.vertical_track(k) for k in range(SITES) if tp.vertical_track(k) > min(xs))
         canvas.label(net, "met1.label", label_x, track)
-        canvas.pins.setdefault(net, []).append(("met1", None))
 
-    # CIN reaches down to the lowest track too, between uncontacted diffusions
+    # Drop CIN to the lowest track between the uncontacted diffusions of the sum stack, and widen its
+    # foot over the nearest vertical track so that a router can land there too.
+    cin_track = max(tp.vertical_track(k) for k in range(SITES) if tp.vertical_track(k) <= pads["sC"])
     reach["sC"][0] = LANDING[T1] - HALF_LICON
+    canvas.pin("CIN", "li1", cin_track - HALF_LI, LANDING[T1] - HALF_LICON, pads["sC"] + HALF_LI,
+               LANDING[T1] + HALF_LICON, label_x=cin_track)
 
-    # diffusion columns to rails and outputs
-    def rail_columns(sides, n_nodes, p_nodes):
-        for x, n_net, p_net in zip(sides, n_nodes, p_nodes):
+    # diffusion columns to the rails
+    for sides, strip in ((carry, CARRY), (summed, SUM)):
+        for x, n_net, p_net in zip(sides, strip["n_nodes"], strip["p_nodes"]):
             if n_net == "VGND":
                 canvas.rect("li1", x - HALF_LI, 0, x + HALF_LI, N_LI[1])
             if p_net == "VPWR":
                 canvas.rect("li1", x - HALF_LI, P_LI[0], x + HALF_LI, tp.ROW_HEIGHT)
 
-    rail_columns(carry_sides, CARRY["n_nodes"], CARRY["p_nodes"])
-    rail_columns(sum_sides, SUM["n_nodes"], SUM["p_nodes"])
-
-    def vertical(x):
+    # inverted carry and sum, each joined from n to p across the contact row
+    coutb, sumb = carry[3], summed[4]
+    for x in (coutb, sumb):
         canvas.rect("li1", x - HALF_LI, N_LI[0], x + HALF_LI, P_LI[1])
-
-    coutb, sumb = carry_side[3], sum_side[4]
-    vertical(coutb)
-    vertical(sumb)
 
     # outputs at the cell ends, each on a vertical track outside its diffusion
     cout_x, sum_x = tp.vertical_track(0), tp.vertical_track(SITES - 1)
-    for track_x, contact_x, net in ((cout_x, carry_side[0], "COUT"), (sum_x, sum_side[8], "SUM")):
+    for track_x, contact_x, net in ((cout_x, carry[0], "COUT"), (sum_x, summed[-1], "SUM")):
         canvas.pin(net, "li1", track_x - HALF_LI, N_LI[0], track_x + HALF_LI, P_LI[1])
         for low, high in (N_LI, P_LI):
             canvas.rect("li1", min(track_x, contact_x) - HALF_LI, low, max(track_x, contact_x) + HALF_LI, high)
 
     # n-side jumpers on the lowest track
-    for left, right in ((carry_side[4], carry_side[6]), (sum_side[1], sum_side[3])):
+    jumpers = ((carry[4], carry[6], "cC"), (summed[1], summed[3], "qC"))
+    for left, right, _ in jumpers:
         land(left, T1)
         land(right, T1)
         lane(left, right, T1)
 
-    # p-side jumpers in li1 between the gate contacts and the p contacts
-    for left, right in ((carry_side[4], carry_side[6]), (sum_side[1], sum_side[3])):
-        for x in (left, right):
-            canvas.rect("li1", x - HALF_LI, P_JUMPER[0], x + HALF_LI, P_LI[1])
-        canvas.rect("li1", left - HALF_LI, P_JUMPER[0], right + HALF_LI, P_JUMPER[1])
+    # p-side jumpers in li1 under the p contacts
+    # Each drop from a left contact steps right until it clears the raised CIN contact beside it.
+    for left, right, neighbour in jumpers:
+        drop = max(left, pads[neighbour] + 2 * HALF_LI + 170)
+        canvas.rect("li1", left - HALF_LI, P_LI[0], drop + HALF_LI, P_LI[1])
+        canvas.rect("li1", drop - HALF_LI, P_JUMPER[0], drop + HALF_LI, P_LI[1])
+        canvas.rect("li1", right - HALF_LI, P_JUMPER[0], right + HALF_LI, P_LI[1])
+        canvas.rect("li1", drop - HALF_LI, P_JUMPER[0], right + HALF_LI, P_JUMPER[1])
 
-    # carry into the sum gate and the carry inverter on the highest track
+    # inverted carry to the sum gate and the carry inverter on the highest track
     gate_landing("sCB", T5)
     land(coutb, T5)
-    gate_landing("iCB", T3)
-    lane(gates["iCB"], gates["sCB"], T5)
-    canvas.rect("met1", gates["iCB"] - LANE_HALF, T3, gates["iCB"] + LANE_HALF, T5)
-    land(gates["iCB"], T5, cut=False)
+    gate_landing("iCB", T4)
+    land(pads["iCB"], T5, cut=False)
+    jog(pads["iCB"], T4, T5)
+    lane(pads["iCB"], pads["sCB"], T5)
 
-    # inverted sum into the sum inverter on the lowest track
-    land(sumb, T1)
-    gate_landing("iSB", T2)
-    lane(sumb, gates["iSB"], T1)
-    # Fill the jog to the landing width, because the two landings are closer than met1.2 allows.
-    canvas.rect("met1", gates["iSB"] - LANDING_X, T1, gates["iSB"] + LANDING_X, T2)
-    land(gates["iSB"], T1, cut=False)
+    # Land the inverted sum one step right of its column, clear of the sum gate's landing.
+    sumb_landing = pads["sCB"] + 2 * LANDING_X + 140
+    canvas.rect("li1", sumb - HALF_LI, P_LI[0], sumb_landing + HALF_LI, P_LI[1])
+    land(sumb_landing, T5)
+    gate_landing("iSB", T4)
+    land(pads["iSB"], T5, cut=False)
+    jog(pads["iSB"], T4, T5)
+    lane(sumb_landing, pads["iSB"], T5)
 
     # gate contact li1, stretched to every landing
     for name, (low, high) in reach.items():
-        x = gates[name]
+        x = pads[name]
         canvas.rect("li1", x - HALF_LI, low, x + HALF_LI, high)
 
-    if sum_x - sum_side[8] < 0 or gates["iSB"] + 340 > width:
-        raise ValueError("fa_1 does not fit its sites")
+    if pads["iCB"] - HALF_LI < cout_x + HALF_LI + 170 or pads["iSB"] + HALF_LI > sum_x - HALF_LI - 170:
+        raise ValueError("fa_1: an end gate contact is closer than li.3 to its output pin")
     return canvas

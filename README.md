@@ -1,0 +1,37 @@
+# Monopitch adder library
+
+Standard cells for the SKY130 process in a 2.38 um row template, built around a dual-bit full adder with
+embedded carry look-ahead, and a generator that tiles them into a pitch-matched 32-bit latched adder. The plan,
+its reviews and the template are described in doc/.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | sets up `.venv`, draws every cell to GDS, writes its LEF abstract and extracts it with `signoff extract` |
+| `make test` | runs the unit tests, then `signoff run signoff/monopitch.toml` |
+
+`make update-views` copies the rebuilt LEF files over the committed ones in lef/ after a layout change.
+
+## Tools
+
+The build needs the tools of this machine on PATH: `signoff`, Magic, Netgen, KLayout, ngspice, Icarus Verilog
+and OpenROAD, with the SKY130 PDK in `$PDK_ROOT`. `make` installs the Python packages (klayout, numpy, pytest)
+into `.venv`.
+
+`signoff` is the project's sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which also lists every part of the
+first release that is not built yet.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| monopitch/layout | template, PCells, one module per cell, GDS and LEF writers |
+| monopitch/netlist | CDL reader and port-order readers |
+| schematics, lef, verilog | the committed CDL, LEF and Verilog views |
+| signoff | sign-off configuration, the locked limits and the open items |
+| benches/probes | ngspice probes of the review |
+| flow | OpenROAD track file |
+| tests | pytest tests, with own inputs in tests/cases |
+| doc | template, design review |
