@@ -5,7 +5,7 @@ The plan of the library went through two reviews before its central cells were
 drawn. Every finding below gives the case that failed, the change made to the
 plan and the test or run that shows the change holds. A finding stays open
 until that test or run exists and passes in CI. So far CI builds the template,
-the PCells and the tap cell, draws fa_1 (not finished yet), and judges them
+the PCells, the tap cell and fa_1, runs the unit tests and judges the cells
 with ``signoff run signoff/monopitch.toml``. Where a finding waits for a part
 that is not built, the status names the part and its row in signoff/pending.
 
@@ -73,8 +73,9 @@ netgen and KLayout runs.
        the Verilog writer take theirs from it.
      - tests/test_ports.py, which compares the three orders of every cell,
        and the port order in signoff's ``lvs``.
-     - The LEF writer takes its pins from the CDL. Open until
-       tests/test_ports.py runs in CI.
+     - Closed. The LEF writer takes its pins from the CDL, tests/test_ports.py
+       runs in ``make test`` in CI on tap and fa_1, and signoff's ``lvs``
+       finds the port order of both cells equal to the LEF's.
    * - 5
      - The comparison probed nets that lose their names.
      - KLayout's DEF reader labels only pins, so after Magic extraction the
@@ -103,7 +104,9 @@ netgen and KLayout runs.
      - The CDL names such fingers sky130_fd_pr__special_nfet_01v8.
      - tests/test_cdl.py, which checks every device name of every CDL against
        its width.
-     - Open until tests/test_cdl.py runs in CI.
+     - Closed. tests/test_cdl.py runs in ``make test`` in CI on every
+       schematic, and the cases of a 0.415 um nfet_01v8 and a 0.42 um
+       special_nfet_01v8 fail it. fa_1 uses 0.52 um nfet fingers only.
    * - 8
      - The RTL and icg_1 treat a late enable differently.
      - A level AND in the RTL passes an enable that rises while CLK is high,
@@ -166,9 +169,9 @@ netgen and KLayout runs.
      - The two fingers add up to at most 1.315 um (0.52 um and 0.79 um), and
        area estimates use 0.48 um for each contacted gate.
      - Signoff ``drc`` on every drawn cell.
-     - The template limits fingers to 0.52 um and 0.79 um. The tap cell holds
-       no transistor, so the finding is open until fa_1 passes ``drc``
-       (``release:cell:fa_1``).
+     - Closed. fa_1 uses fingers of 0.52 um and 0.79 um with its gate
+       contacts at 0.48 um pitch, and passes signoff's ``drc`` and
+       ``abutment`` in CI.
    * - 14
      - The bit-0 fa_1 of the hybrid stack is flipped.
      - On its FS row, fa_1's COUT lies a full row away from the CIN of the
@@ -177,8 +180,12 @@ netgen and KLayout runs.
      - fa_1 places COUT where both orientations reach the stage above within
        one met2 jumper.
      - The routed hybrid block.
-     - Open until fa_1 and the hybrid block exist (``release:cell:fa_1``,
-       ``release:block:hybrid``).
+     - Open. fa_1 has COUT as a full-height li1 pin on the vertical track at
+       0.23 um and CIN on the track at 6.67 um, so a vertical met2 wire on
+       either track reaches the pin in both orientations. The two pins are
+       not on one track, so the stack generator must offset fa_1 against
+       dbfa_1. Open until the hybrid block is routed
+       (``release:block:hybrid``).
 
 Second review
 -------------

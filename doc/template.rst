@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every cell of the library is drawn in one row template, 0.46 um wide per site and 2.38 um high. A row holds an n-diffusion band at the bottom, a p-diffusion band in the n-well at the top and one row of poly contacts between them. VGND runs on a met1 rail along the bottom edge of an N row and VPWR along its top edge, and rows alternate N and FS so that neighbouring rows share their rails and their n-wells. Signal pins are on li1 at the vertical tracks, and met1 is routed horizontally over the cells.
+Every cell of the library is drawn in one row template, 0.46 um wide per site and 2.38 um high. A row holds an n-diffusion band at the bottom, a p-diffusion band in the n-well at the top and one row of poly contacts between them. VGND runs on a met1 rail along the bottom edge of an N row and VPWR along its top edge, and rows alternate N and FS so that neighbouring rows share their rails and their n-wells. Signal pins are on li1 at the vertical tracks, and met1 is routed horizontally over the cells, with the exception described under In-cell routing.
 
 All lengths below are in micrometres. The rule values are those of the sky130A PDK on this machine, taken from the drc section of its Magic technology file and from its KLayout deck (sky130A_mr). Where the two decks name a rule differently, both names are given (difftap.3 in KLayout is diff/tap.3 in Magic).
 
@@ -53,23 +53,23 @@ The status column says how each number has been shown to hold. "drc" is signoff'
    * - n-diffusion band bottom
      - 0.235 above the bottom edge
      - li.3 (0.17) and li.5 (0.08) from the contact's li1 to the li1 rail, difftap.3 (0.27) across the edge
-     - derived
+     - drc and abutment (fa_1)
    * - p-diffusion band top
      - 0.235 below the top edge (y = 2.145)
      - as the n-diffusion band
-     - derived
+     - drc and abutment (fa_1)
    * - diffusion margin at the cell sides
      - 0.135
      - difftap.3 (0.27) split between two abutting cells
-     - derived
+     - drc and abutment (fa_1)
    * - gate length
      - 0.15
      - poly.1a (0.15)
-     - derived
+     - drc and abutment (fa_1)
    * - middle gap
      - 0.595
      - licon.14 (0.19), licon.1 (0.17), licon.9 with psdm.5a (0.235)
-     - derived
+     - drc and abutment (fa_1)
    * - finger budget
      - 1.315
      - row height less both band margins and the middle gap
@@ -77,7 +77,7 @@ The status column says how each number has been shown to hold. "drc" is signoff'
    * - finger limits
      - nfet 0.52, pfet 0.79 (sum 1.31)
      - the finger budget
-     - derived
+     - drc and abutment (fa_1)
    * - least finger widths
      - nfet_01v8 0.42, special_nfet_01v8 0.36, pfet_01v8_hvt 0.42
      - the models' width bins at L = 0.15, no DRC rule
@@ -85,39 +85,39 @@ The status column says how each number has been shown to hold. "drc" is signoff'
    * - poly contact row
      - y = 0.945 to 1.115
      - licon.14 (0.19) above the n-diffusion top at 0.755
-     - derived
+     - drc and abutment (fa_1)
    * - contacted gate pitch
      - 0.48
      - licon.8 (0.05) on each side of a licon.1 (0.17) cut, then poly.2 (0.21)
-     - derived
+     - drc and abutment (fa_1)
    * - n contact row
      - licon at y = 0.345
      - licon.5a (0.04), licon.5c (0.06), li.5 (0.08), li.3 (0.17) to the rail
-     - derived
+     - drc and abutment (fa_1)
    * - p contact rows
      - licon at y = 1.525 and 1.865
      - licon.2 (0.17), otherwise as the n row
-     - derived
+     - drc and abutment (fa_1) for the row at 1.865, derived for the row at 1.525
    * - n-well bottom edge
      - 1.135
      - difftap.9 (0.34) from n-diffusion, difftap.8 (0.18) around p-diffusion, nwell.1 (0.84), nwell.2a (1.27)
-     - drc and abutment (tap) for the well, derived for the diffusion spacings
+     - drc and abutment (tap, fa_1)
    * - nsdm top edge
      - 1.04
      - nsd.5a (0.125) around n-diffusion, nsdm.1 (0.38) to the tap's nsdm at 1.42
-     - derived
+     - drc and abutment (fa_1)
    * - psdm bottom edge
      - 1.23
      - psd.5a (0.125) around p-diffusion, psdm.1 (0.38) to the tap's psdm at 0.85
-     - derived
+     - drc and abutment (fa_1)
    * - npc
      - y = 0.845 to 1.215
      - licon.6 (0.045), npc.1 (0.27), npc.2 (0.27)
-     - derived
+     - drc and abutment (fa_1)
    * - hvtp
      - from the n-well edge to the top edge
      - hvtp.1 (0.38), hvtp.2 (0.38), 0.18 around the pfet
-     - derived
+     - drc and abutment (fa_1)
    * - marker
      - areaid.sc (81/4) over the whole outline
      - Magic reads devices under it as standard-cell devices, and licon.11 becomes 0.05 for their gates
@@ -165,9 +165,18 @@ The track check reads the technology LEF of the sky130hd platform, the site LEF 
 
 It prints the track grids and one line per row, and exits with status 1 if a row's met1 tracks, free tracks or vertical tracks do not match the template. On OpenROAD 26Q2 it found six unit rows (N and FS alternating) and three double rows starting on the N rows, with seven met1 tracks and five free tracks in every unit row, fourteen and ten in every double row, and the first site centre of every row on a vertical track.
 
+In-cell routing
+---------------
+
+A cell is wired in li1 where it can be. Where it cannot, its met1 runs on the five free tracks, and each landing of an mcon on a track sits a little off the track (at y = 0.495, 0.865, 1.19, 1.515 and 1.885), so that a landing keeps met1.2 to the rails and to the wires of the tracks beside it. Between the contact row and the p contacts there is room for one li1 strip (y = 1.445 to 1.615) when the p contacts use only the upper row, and fa_1 joins its p-side internal nodes there.
+
+A gate contact may sit up to 0.06 off its own gate, which poly.2 allows at the 0.48 pitch. fa_1 uses this to keep 0.34 between a contact and any li1 that crosses the contact row beside it.
+
+fa_1 carries its inputs A, B and CIN on three met1 tracks (0.85, 1.19 and 1.53) across the cell, because every input drives gates in both of its diffusion strips. Those wires cover the vertical tracks over the input contacts, so the pins of A and B are the met1 wires themselves, and CIN has the met1 wire and a li1 foot on the lowest track (0.51). This departs from li1-only signal pins, and the LEF writer and signoff's lef check accept met1 pin shapes.
+
 Status of the proof
 -------------------
 
-The signoff run in the build tree (signoff 1.6c) reported no violation for the tap in drc, with Magic's drc(full) style and the KLayout deck with its FEOL, BEOL and off-grid checks, and no violation in abutment on three side-by-side junctions in four rows of 2.38. The tap has rails, the n-well edge, taps and areaid.sc, but no transistor, so every number of the device band is still derived. fa_1 was not built at that run. When fa_1 passes drc and abutment, the device band numbers that it uses move to that status.
+``signoff run signoff/monopitch.toml`` (signoff 1.6c), as CI runs it, reports no violation for the tap and fa_1 in drc, with Magic's full rules and the KLayout deck with its FEOL, BEOL and off-grid checks, and no violation in abutment on the side-by-side junctions of both cells in flipped rows of 2.38. fa_1 uses the full fingers of both bands, the middle gap, the contact row and the 0.48 pitch, so those numbers are now shown by drc and abutment. The lower p contact row (1.525) and the double site have no drawn cell yet.
 
 The unit tests of the template check the arithmetic above, including one case just past each limit, and compare the PCells' rule constants with both decks.

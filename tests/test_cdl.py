@@ -69,7 +69,7 @@ GARBLED = [
     ("bad_width", "numeric w and l"),
     ("unknown_model", "unknown model nokit_nfet"),
     ("unknown_line", "line not understood"),
-    ("short_device", "unknown model"),
+    ("short_device", "four nets and a model"),
     ("no_ends", "has no .ends"),
 ]
 

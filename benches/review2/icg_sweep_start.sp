@@ -49,6 +49,11 @@ echo "clock_to_gclk_ps_late = $&c2g_late_ps"
 * hold, earliest GATE edge after the rise at which GCLK keeps the old enable
 foreach p 1 0
   alterparam pol = $p
+  if $p = 1
+    set dir = rise
+  else
+    set dir = fall
+  end
   foreach cell kit late
     set lo = -600p
     set hi = 400p
@@ -70,14 +75,12 @@ foreach p 1 0
       end
     end
     let hold_ps = $hi * 1e12
-    echo "hold_ps_pol$p""_$cell = $&hold_ps"
-    if $cell eq kit
-      set start = $hi
-    end
+    echo "hold_ps_gate_{$dir}_$cell = $&hold_ps"
+    set hold_$cell = $hi
   end
 
   * the late-closing gate swept from the kit's hold, then from the CLK rise on
-  foreach at $start 0 50p 100p 200p 1n 4n
+  foreach at $hold_kit 0 50p 100p 200p 1n 4n
     alterparam tg = $at
     reset
     tran 1p 8n
@@ -89,8 +92,8 @@ foreach p 1 0
     end
     let ratio = wid * 1000 / 60
     echo "gate_edge_ps = $&at_ps"
-    echo "excursion_ps_pol$p""_late = $&wid"
-    echo "glitch_ratio_pol$p""_late = $&ratio"
+    echo "excursion_ns_gate_{$dir}_late = $&wid"
+    echo "glitch_ratio_gate_{$dir}_late = $&ratio"
   end
 end
 .endc

@@ -22,8 +22,8 @@ POLY_SPACE = 210              # poly.2
 N_PAD_TO_DIFF = 190           # licon.14
 P_PAD_TO_DIFF = 235           # licon.9 with psdm.5a
 TAP_MIN_AREA = 70110            # nsd.10b, psd.10b, in nm2
-IMPLANT_ENCLOSE = 125         # nsd.? and psd.? enclosure of diffusion
-NWELL_ENCLOSE = 180           # nwell.5
+IMPLANT_ENCLOSE = 125         # nsd.5a, psd.5a
+NWELL_ENCLOSE = 180           # diff/tap.8, diff/tap.10
 HVTP_ENCLOSE = 180
 NPC_ENCLOSE = 100
 MCON = 170
@@ -60,10 +60,10 @@ def box(x0, y0, x1, y1):
     return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
-def fet_model(kind, width):
+def fet_model(kind, width_nm):
     if kind == "pfet":
         return "sky130_fd_pr__pfet_01v8_hvt"
-    if width < tp.NFET_MIN_WIDTH:
+    if width_nm < tp.NFET_MIN_WIDTH:
         return "sky130_fd_pr__special_nfet_01v8"
     return "sky130_fd_pr__nfet_01v8"
 

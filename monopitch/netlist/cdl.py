@@ -98,6 +98,8 @@ def device(line, number, source):
         if not equals:
             raise CdlError(f"{source}:{number}: parameter without a value: {word}")
         params[key.lower()] = value
+    if "=" in words[5]:
+        raise CdlError(f"{source}:{number}: a transistor needs four nets and a model: {line}")
     if words[5] not in MODELS:
         raise CdlError(f"{source}:{number}: unknown model {words[5]}")
     try:
@@ -140,6 +142,7 @@ def name_faults(subckt):
         wanted = expected_model(item)
         if item.model != wanted:
             faults.append(f"{subckt.name} {item.name}: w={item.width} needs {wanted}, not {item.model}")
+            continue
         least = tp.SPECIAL_NFET_MIN_WIDTH if item.model == SPECIAL_NFET else tp.NFET_MIN_WIDTH
         if round(item.width * 1000) < least:
             faults.append(f"{subckt.name} {item.name}: w={item.width} is under the kit's {least / 1000} um")

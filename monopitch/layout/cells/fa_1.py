@@ -170,13 +170,12 @@ def draw():
         canvas.rect("li1", right - HALF_LI, P_JUMPER[0], right + HALF_LI, P_LI[1])
         canvas.rect("li1", drop - HALF_LI, P_JUMPER[0], right + HALF_LI, P_JUMPER[1])
 
-    # inverted carry to the sum gate and the carry inverter on the highest track
+    # inverted carry to the carry inverter in li1 under the p contacts, and to the sum gate on the highest track
+    reach["iCB"][1] = P_JUMPER[1]
+    canvas.rect("li1", pads["iCB"] - HALF_LI, P_JUMPER[0], coutb + HALF_LI, P_JUMPER[1])
     gate_landing("sCB", T5)
     land(coutb, T5)
-    gate_landing("iCB", T4)
-    land(pads["iCB"], T5, cut=False)
-    jog(pads["iCB"], T4, T5)
-    lane(pads["iCB"], pads["sCB"], T5)
+    lane(coutb, pads["sCB"], T5)
 
     # Land the inverted sum one step right of its column, clear of the sum gate's landing.
     sumb_landing = pads["sCB"] + 2 * LANDING_X + 140

@@ -19,7 +19,7 @@ def draw():
     canvas.rect("psdm", 0, 0, canvas.width, PSDM_TOP)
     canvas.rect("nsdm", 0, NSDM_BOTTOM, canvas.width, tp.ROW_HEIGHT)
 
-    # The n-well reaches past both sides to enclose the n-tap by 0.18 um (nwell.5); neighbours merge with it.
+    # The n-well reaches past both sides to enclose the n-tap by 0.18 um (diff/tap.10); neighbours merge with it.
     canvas.overhang("nwell", -NWELL_OVERHANG, tp.NWELL_BOTTOM, canvas.width + NWELL_OVERHANG, tp.ROW_HEIGHT)
 
     # substrate and n-well ties, each wired to its rail in li1
