@@ -2,8 +2,9 @@
 
 DECKS := latch_q_feedback latch_split_feedback latch_opening_edge
 LOGS := ../../build/probes
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 
 .PHONY: all clean
 

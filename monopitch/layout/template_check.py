@@ -151,7 +151,9 @@ def check(numbers=None):
 
 # kit rules from the PDK's own decks
 def kit_file(kit, *parts):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        raise TemplateError("PDK_ROOT is not set, so the kit's rule decks cannot be read")
+    root = Path(os.environ["PDK_ROOT"])
     path = root.joinpath(kit, "libs.tech", *parts)
     if not path.is_file():
         raise TemplateError(f"kit {kit}: no {Path(*parts)} under {root}")
