@@ -225,11 +225,14 @@ yet and were judged against the text of the plan.
        clock-to-Q the same as D falling after closing, so the push-out is
        zero, yet the latch stores the new 0. Run with ``make -C benches/probes`` (deck
        latch_opening_edge.sp).
-     - For latches, setup and hold are searched against the closing edge.
-       Setup is the latest D arrival before closing at which D-to-Q grows by
-       at most 10 % and the new value is still held after closing. Hold is
-       the earliest D change after closing at which the old value stays
-       stored and Q is undisturbed.
+     - For latches, setup and hold are searched against the closing edge,
+       for each D edge. Setup is the latest D arrival before closing at which
+       D-to-Q grows by at most 10 % and the new value is still held after
+       closing. Hold is signed and searched on both sides of the closing
+       edge: the earliest D change at which the old value stays stored and Q
+       stays within 10 % of the supply. The window pairs setup and hold of the
+       same D edge, and the worse of the two edges is reported (finding R2
+       below).
      - Not built (``release:check:latch_closing_edge``).
    * - 3
      - The operand latches open on the edge that closes the result latches,
@@ -245,7 +248,9 @@ yet and were judged against the text of the plan.
      - The block gets a simulation of the fastest operand-to-SUM path
        against the closing of the result latches, with routed parasitics, at
        the three signoff corners and in both arrangements. It fails on a
-       negative hold margin.
+       negative hold margin. In CI the clock loads are lumped as pin
+       capacitance on the routed clock nets, and ``make sweep`` compares the
+       lumped run once with the full deck (finding R3 below).
      - Not built (``release:check:result_race``).
    * - 4
      - The glitch sweep of icg_1 starts at the cell's own hold time, which no
@@ -253,9 +258,12 @@ yet and were judged against the text of the plan.
      - yes, from the plan's bench (not simulated)
      - A clock gate with a longer hold time shortens its own sweep, so a
        glitch from a GATE edge soon after CLK rises is never looked for.
-     - The sweep starts at the hold time of the kit's
-       sky130_fd_sc_hd__dlclkp_1, measured in the same bench at the same
-       corner.
+     - The sweep starts at the later of the kit's sky130_fd_sc_hd__dlclkp_1
+       hold time, measured in the same bench at the same corner, and the
+       half-supply crossing of the rising CLK. icg_1's own hold time is
+       measured in the same bench and printed beside the kit's, and a hold
+       later than the sweep start is a failure of its own (finding R1
+       below).
      - Not built (``release:bench:icg_sweep_start``).
    * - 5
      - The RTL has three clock-gated banks, but the clock row has two icg_1.
@@ -264,7 +272,9 @@ yet and were judged against the text of the plan.
        banks, and the generator maps each module to icg_1, which needs three
        cells where the clock row places two.
      - The RTL and both builds have three clock-gate modules with three
-       enables (EN_A, EN_B, EN_SUM), so the clock row holds three icg_1.
+       enables (EN_A, EN_B, EN_SUM), so the clock row holds three icg_1. The
+       clock row may take two rows, and the generator checks that the clock
+       cells fit the row width (finding R4 below).
      - Not built (``release:block:three_clock_gates``).
 
 Probe latches
@@ -370,4 +380,98 @@ opening, although the value at the opening edge is not stored. Searched
 against the closing edge, the same deck finds a hold of -111 ps for the plan
 latch and -138 ps for the changed latch. That is the earliest D fall, before
 GATE crosses half supply, at which the 1 stays stored and Q stays within 10 %
-of the supply.
+of the supply. Note that this hold belongs to a falling D, while the setup in
+the case 1 table belongs to a rising D, so the two do not form one window.
+
+Review of the changes
+---------------------
+
+The five changes above were given, with the requirements, to a reviewer who
+had no part in them. The reviewer ran schematic-level decks with kit devices
+at ss_125C_1v60 (``make -C benches/review2``, one thread, ``.option
+gmin=1e-15``, 100 ps ramps, 5 fF loads). The fixes below are part of the
+changed plan, and each finding stays open until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 34 22 12
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - R1
+     - Starting the icg_1 sweep at the kit's hold time fails a good clock
+       gate.
+     - major
+     - The kit's dlclkp_1 has a hold of -71.4 ps for GATE rising and
+       -167.0 ps for GATE falling, so the sweep starts while CLK is still low.
+       A test gate (dlclkp_1 with 4 fF more on its two local clock nodes,
+       CLK-to-GCLK 175.3 ps against 175.2 ps, holds -48.7 ps and -61.8 ps)
+       takes the new enable there and gives a full GCLK pulse, which reads
+       81.6 for icg_glitch_high and 75 for icg_glitch_low against 0.1. For
+       GATE edges 0 to 4,000 ps after CLK rises both figures are 0. Deck
+       icg_sweep_start.sp.
+     - The sweep starts no earlier than the half-supply crossing of CLK, and
+       icg_1's own hold is judged apart from the glitch rows.
+     - Not built (``release:bench:icg_sweep_start``).
+   * - R2
+     - The latch window cannot be measured as first written, and the same
+       latch reads from 0.67 to 2.08 of the kit.
+     - major
+     - Both latches keep the old value with D changing 68 to 212 ps before
+       closing, so a hold searched only after closing is always 0, and
+       "undisturbed" had no number. Against the kit's dlxtp_1 the changed
+       probe latch reads 0.67 (rising D) or 2.08 (falling D) with the hold
+       held at 0 or later, 1.28 or 1.50 with a signed hold and the value
+       stored, and 1.89 or 1.86 with Q within 10 % of the supply. Decks
+       latch_window_kit.sp and latch_window_split.sp.
+     - Signed hold on both sides of the closing edge, Q within 10 % of the
+       supply, setup and hold paired per D edge and the worse edge reported.
+       The probe latch fails dlxtp_window under every signed reading, so the
+       latch sizing must be revisited before dlxtp_1 is drawn.
+     - Not built (``release:check:latch_closing_edge``,
+       ``release:cell:dlxtp_1``).
+   * - R3
+     - The race simulation does not fit CI as written.
+     - major
+     - One ss transient of the bit-0 path with the three clock nets loaded by
+       the other 96 latches (about 1,800 devices, no parasitics, kit cells
+       standing in) took 232 s and read a hold margin of 846 ps. Six such
+       runs take about 12 minutes on two cores. With the 96 loads lumped as
+       their Liberty GATE-pin capacitance (1.635 fF each) the run took 5.2 s
+       and read 926 ps. Decks race_timing.sp and race_timing_lumped.sp.
+     - Lumped clock loads on the routed clock nets in CI, the three corners
+       in one process per arrangement, a row in the CI budget, and one
+       comparison with the full deck in ``make sweep``.
+     - Not built (``release:check:result_race``).
+   * - R4
+     - Three icg_1 and the clock cells do not fit one slice row's width.
+     - minor
+     - At the area goals a slice row is at most 62 sites (two taps, three
+       latches of 13 sites and half a dbfa_1 of 21 sites), while the clock
+       row needs three icg_1 (48 sites), two taps, the tie, inv_1 and inv_4
+       (61 sites) and 65 with one buf_2. Reasoned, not simulated.
+     - The plan lists the clock row's cells and widths, allows a second
+       clock row, and the generator checks that the clock cells fit.
+     - Not built (``release:block:three_clock_gates``).
+   * - R5
+     - The plan's own text still carries the old rules.
+     - minor
+     - The sections on the latches and clock gate, characterisation, the
+       slice stack and the specification describe the latch without a loop
+       inverter, the push-out search, two icg_1 and a sweep from icg_1's own
+       hold. Reasoned, not simulated.
+     - The adopted changes are recorded in this document. The plan's text
+       lies outside the project and was not edited here.
+     - Open until the plan's text is updated.
+
+Change 1 (a loop inverter of its own in each latch) held up. Its setup rule
+keeps the new value stored, so a latch that loses data at the largest load
+shows a longer setup there (588 ps against 133 ps for the plan latch, 141 ps
+against 151 ps for the changed one). The pass rule is that the setup measured
+at 5 fF must still store the new value at the largest Liberty load. At ss the
+kit's dlxtp_1 has a clock-to-Q of 368 ps against 183 ps for the changed probe
+latch, so the extra inverter leaves the clock-to-Q row far from its limit.
