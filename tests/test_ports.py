@@ -27,9 +27,7 @@ def test_committed_orders_agree(name):
     order = cdl.port_order(reference)
     print(f"  {name}: {' '.join(order)}", flush=True)
     assert order[-4:] == SUPPLIES, f"{name} does not end its ports with {' '.join(SUPPLIES)}"
-    if missing:
-        pytest.skip(f"{name}: {' and '.join(missing)} view not committed, so only "
-                    f"{' and '.join(covered)} were compared")
+    assert not missing, f"{name}: {' and '.join(missing)} view not committed, so only {' and '.join(covered)} were compared"
 
 
 def test_readers_on_committed_tap():
