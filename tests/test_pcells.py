@@ -228,3 +228,24 @@ def test_flattened_canvas_holds_no_pcell(tmp_path):
     assert not cell.is_proxy() and not cell.is_pcell_variant() and not cell.is_library_cell()
     assert b"$$$CONTEXT_INFO$$$" not in path.read_bytes()
     assert region(cell, "licon").count() > 0, "the flattened devices lost their contacts"
+
+
+# contact shifts
+@pytest.mark.parametrize("shifts, contacts, passes", [
+    ("0,0.025,0", "ccc", True),
+    ("0,-0.025,0", "ccc", True),
+    ("0,0.03,0", "ccc", False),
+    ("0,-0.03,0", "ccc", False),
+    ("0.01,0,0", "ccc", False),
+    ("0,0,-0.01", "ccc", False),
+    ("0,0.01,0", "c-c", False),
+    ("0,0.01", "ccc", False),
+])
+def test_contact_shift_limits(shifts, contacts, passes):
+    params = {"w": 0.52, "fingers": 2, "contacts": contacts, "shifts": shifts}
+    print(f"nfet shifts={shifts} contacts={contacts}: expected {'pass' if passes else 'refusal'}", flush=True)
+    if passes:
+        pcells.CHECKS["nfet"](params)
+    else:
+        with pytest.raises(pcells.ParameterError):
+            pcells.CHECKS["nfet"](params)

@@ -21,8 +21,7 @@ class Canvas:
         self.layout = db.Layout()
         self.layout.dbu = tp.DBU_UM
         self.cell = self.layout.create_cell(name)
-        self.pins = {}
-        self.labels = []
+        self.rails = []
         self.extra = []
 
     def layer(self, name):
@@ -45,14 +44,12 @@ class Canvas:
 
     def label(self, text, name, x, y):
         self.cell.shapes(self.layer(name)).insert(db.Text(text, db.Trans(x, y)))
-        self.labels.append((text, name, x, y))
 
     def pin(self, text, metal, x0, y0, x1, y1, label_x=None):
         """Draw a pin shape on li1, met1 or met2 and label it at its centre, or at label_x."""
         shape = self.rect(metal, x0, y0, x1, y1)
         self.rect(metal + ".pin", x0, y0, x1, y1)
         self.label(text, metal + ".label", (x0 + x1) // 2 if label_x is None else label_x, (y0 + y1) // 2)
-        self.pins.setdefault(text, []).append((metal, shape))
         return shape
 
     # template
@@ -84,9 +81,9 @@ class Canvas:
         for site in range(self.sites):
             x = tp.vertical_track(site) - pcells.MCON // 2
             self.rect("mcon", x, centre - pcells.MCON // 2, x + pcells.MCON, centre + pcells.MCON // 2)
-        if not any(existing == (net, centre) for existing in getattr(self, "rails", [])):
+        if (net, centre) not in self.rails:
             self.pin(net, "met1", 0, centre - half, self.width, centre + half)
-            self.rails = getattr(self, "rails", []) + [(net, centre)]
+            self.rails.append((net, centre))
 
     # output
     def finished(self):

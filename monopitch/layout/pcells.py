@@ -145,8 +145,12 @@ def fet_shapes(kind, w, l, fingers=1, gaps="", contacts="", contact_rows=1, gate
     edges = [0] + [x for gate in gates for x in (gate, gate + length)] + [right]
     for index, mark in enumerate(pattern):
         if mark != "c":
+            if shift_list[index]:
+                raise ParameterError(f"diffusion {index} has no contact to shift")
             continue
         low, high = edges[2 * index], edges[2 * index + 1]
+        if shift_list[index] and index in (0, fingers):
+            raise ParameterError(f"contact {index} sits at the end of the diffusion and cannot be shifted")
         if index == 0:
             x0 = high - LICON_TO_GATE - LICON
         elif index == fingers:
@@ -291,8 +295,8 @@ class Fet(ShapesPCell):
         self.param("contacts", self.TypeString, "c or - for each diffusion", default="")
         self.param("contact_rows", self.TypeInt, "contact rows per diffusion", default=1)
         self.param("gate_contacts", self.TypeString, "t, b or - for each gate", default="")
-        self.param("poly_below", self.TypeDouble, "poly past the diffusion, below (um)", default=0.13)
-        self.param("poly_above", self.TypeDouble, "poly past the diffusion, above (um)", default=0.13)
+        self.param("poly_below", self.TypeDouble, "poly past the diffusion, below (um)", default=POLY_PAST_DIFF / 1000)
+        self.param("poly_above", self.TypeDouble, "poly past the diffusion, above (um)", default=POLY_PAST_DIFF / 1000)
         self.param("shifts", self.TypeString, "contact shift in each diffusion (um, comma separated)", default="")
 
     def display_text_impl(self):
@@ -348,7 +352,8 @@ def check_fet_params(kind, params):
     args = (kind, params.get("w", DEFAULT_WIDTH[kind]), params.get("l", 0.15), params.get("fingers", 1),
             params.get("gaps", ""), params.get("contacts", ""), params.get("contact_rows", 1),
             params.get("gate_contacts", ""))
-    fet_shapes(*args, params.get("poly_below", 0.13), params.get("poly_above", 0.13), params.get("shifts", ""))
+    fet_shapes(*args, params.get("poly_below", POLY_PAST_DIFF / 1000), params.get("poly_above", POLY_PAST_DIFF / 1000),
+               params.get("shifts", ""))
     return check_fet(*args)
 
 

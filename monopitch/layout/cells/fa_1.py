@@ -101,8 +101,9 @@ def draw():
     def land(x, track, cut=True):
         y = LANDING[track]
         if cut:
-            canvas.rect("mcon", x - HALF_LICON, y - HALF_LICON, x + HALF_LICON, y + HALF_LICON)
-        canvas.rect("met1", x - LANDING_X, y - LANDING_Y, x + LANDING_X, y + LANDING_Y)
+            canvas.place("via_row", x - LANDING_X, y - HALF_LICON, pair="li1-met1", length=2 * LANDING_X / 1000)
+        else:
+            canvas.rect("met1", x - LANDING_X, y - LANDING_Y, x + LANDING_X, y + LANDING_Y)
 
     def gate_landing(name, track):
         low, high = reach[name]
