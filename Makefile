@@ -33,8 +33,15 @@ signoff: extract
 	signoff run $(CONFIG)
 
 test: extract
+	$(MAKE) icarus
 	$(PY) -m pytest -v tests
 	signoff run $(CONFIG)
+
+.PHONY: icarus
+
+# check the adder logic views on the DBFA truth table with Icarus
+icarus:
+	$(PYTHON) tb/run_bench.py
 
 # copy the rebuilt abstracts over the committed ones
 update-views: views

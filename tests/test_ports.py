@@ -30,6 +30,22 @@ def test_committed_orders_agree(name):
     assert not missing, f"{name}: {' and '.join(missing)} view not committed, so only {' and '.join(covered)} were compared"
 
 
+SCHEMATICS = sorted((ROOT / "schematics").glob("*.cdl"))
+
+
+# every schematic against its model, drawn or not
+@pytest.mark.parametrize("path", SCHEMATICS, ids=[path.stem for path in SCHEMATICS])
+def test_every_schematic_and_model_agree(path):
+    model = view("verilog", path.stem)
+    assert model.is_file(), f"{path.stem} has a schematic but no verilog/{path.stem}.v"
+    differences = ports.compare(path, model=model)
+    print(f"{path.stem}: CDL against Verilog, {len(differences)} differences", flush=True)
+    for difference in differences:
+        print(f"  {difference}", flush=True)
+    assert not differences
+    assert cdl.port_order(path)[-4:] == SUPPLIES
+
+
 def test_readers_on_committed_tap():
     print("tap: reading lef/tap.lef and verilog/tap.v", flush=True)
     assert ports.lef_pins(ROOT / "lef" / "tap.lef") == SUPPLIES

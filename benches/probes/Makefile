@@ -6,9 +6,23 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 
-.PHONY: all clean
+# process, temperature and supply of each corner
+CORNERS := tt_027C_1v80 ss_125C_1v60 ff_n40C_1v95
+tt_027C_1v80 := tt 27 1.80
+ss_125C_1v60 := ss 125 1.60
+ff_n40C_1v95 := ff -40 1.95
+
+CARRY_FIGURES := supply_v dbfa_cout_high_v dbfa_cout_low_v kit_cout_high_v kit_cout_low_v \
+	dbfa_propagates kit_propagates dbfa_stage_rise_ps dbfa_stage_fall_ps \
+	kit_two_stages_rise_ps kit_two_stages_fall_ps kit_stage3_rise_ps kit_stage3_fall_ps \
+	kit_stage4_rise_ps kit_stage4_fall_ps kit_stage3_input_slew_rise_ps \
+	kit_stage3_input_slew_fall_ps ratio_rise ratio_fall worse_ratio
+
+.PHONY: all dbfa_carry clean
 
 all: $(DECKS:%=$(LOGS)/%.log)
+
+dbfa_carry: $(CORNERS:%=$(LOGS)/dbfa_carry_%.log)
 
 $(LOGS)/latch_q_feedback.log $(LOGS)/latch_split_feedback.log: setup_bench.inc
 
@@ -18,6 +32,35 @@ $(LOGS)/%.log: %.sp latches.sp .spiceinit
 	@echo "running $<"
 	@ngspice -b $< > $@ 2>&1
 	@grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  /'
+
+# write the CDL's devices as subcircuit calls, which the kit's models need
+$(LOGS)/dbfa_1.cir: ../../schematics/dbfa_1.cdl
+	@mkdir -p $(LOGS)
+	sed -e 's/^M/X/' $< > $@
+
+.SECONDARY: $(LOGS)/dbfa_1.cir $(CORNERS:%=$(LOGS)/dbfa_carry_%.sp)
+
+$(LOGS)/dbfa_carry_%.sp: dbfa_carry.sp
+	$(if $($*),,$(error no corner named $*))
+	@mkdir -p $(LOGS)
+	sed -e 's/@process@/$(word 1,$($*))/' -e 's/@temp@/$(word 2,$($*))/' \
+		-e 's/@vdd@/$(word 3,$($*))/' $< > $@
+
+# Keep a failed run's output in the .part file. A figure that is missing or
+# not a number, or a chain that does not follow CIN, fails the corner.
+$(LOGS)/dbfa_carry_%.log: $(LOGS)/dbfa_carry_%.sp $(LOGS)/dbfa_1.cir .spiceinit
+	@echo "running dbfa_carry at $*"
+	@start=$$(date +%s); \
+	ngspice -b $< > $@.part 2>&1 || { echo "ngspice failed at $*, see $@.part" >&2; exit 1; }; \
+	echo "run_time_s = $$(( $$(date +%s) - start ))" >> $@.part
+	@for name in $(CARRY_FIGURES); do \
+		grep -Eq "^$$name = -?[0-9.]+([eE][-+]?[0-9]+)?$$" $@.part || \
+			{ echo "$*: no figure $$name in $@.part" >&2; exit 1; }; \
+	done
+	@grep -q '^dbfa_propagates = 1$$' $@.part && grep -q '^kit_propagates = 1$$' $@.part || \
+		{ echo "$*: a chain does not propagate CIN" >&2; exit 1; }
+	@mv $@.part $@
+	@grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $*: /'
 
 clean:
 	rm -rf $(LOGS)

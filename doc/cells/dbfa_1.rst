@@ -1,0 +1,253 @@
+dbfa_1
+======
+
+dbfa_1 is a dual-bit full adder. It adds the two-bit operands A1 A0 and B1 B0
+and the carry in CIN, and it gives the sum bits SUM1 and SUM0 and the carry out
+COUT of bit 1. A carry that ripples through a chain of dbfa_1 passes two gates
+for every two bits, where a chain of the kit's sky130_fd_sc_hd__fa_1 passes two
+full cells.
+
+Circuit
+-------
+
+The schematic is the CDL in schematics/dbfa_1.cdl. It has 73 transistors, 36
+nfet_01v8 and 37 pfet_01v8_hvt, all 0.15 um long. The nfet fingers are 0.52 um
+and the pfet fingers 0.79 um wide, the widths of the row template, except for
+the CIN inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 40 10
+
+   * - group
+     - gate
+     - function
+     - devices
+   * - bit operands
+     - NAND2 and NOR2 per bit
+     - G0B = not (A0 B0), P0B = not (A0 + B0), and G1B and P1B from A1 and B1
+     - 16
+   * - group propagate
+     - NOR2
+     - P10 = not (P1B + P0B) = (A1 + B1)(A0 + B0)
+     - 4
+   * - group generate
+     - OAI21
+     - G10 = not (G1B (P1B + G0B)) = A1 B1 + (A1 + B1) A0 B0
+     - 6
+   * - carry
+     - AOI21, two fingers per device
+     - COUTB = not (G10 + P10 CIN)
+     - 12
+   * - carry out
+     - inverter, two n and three p fingers
+     - COUT = not COUTB
+     - 5
+   * - carry in, inverted
+     - inverter, 0.42 um fingers
+     - CINB = not CIN
+     - 2
+   * - bit 0 carry
+     - OAI21
+     - C0 = not (G0B (P0B + CINB))
+     - 6
+   * - bit 0 sum
+     - complex gate
+     - SUM0 = not (P0B CINB + C0 (G0B + CINB))
+     - 10
+   * - bit 0 carry, inverted
+     - inverter
+     - C0B = not C0
+     - 2
+   * - bit 1 sum
+     - complex gate
+     - SUM1 = not (P1B C0B + COUT (G1B + C0B))
+     - 10
+
+G10 and P10 depend on the operands alone. In a ripple chain they have settled
+before the carry arrives, so the carry passes only the AOI21 and the inverter.
+CIN drives the CIN fingers of the AOI21 and the small CIN inverter and nothing
+else, which keeps the load on the previous stage's COUT small. The bit 1 sum
+takes COUT as the carry out of bit 1, so SUM1 settles after COUT.
+
+This carry path is the one that the first review chose after a mirror carry
+gate failed the carry stage limit (Design review, First review, finding 3).
+
+Ports
+-----
+
+The port order is that of the CDL's .subckt line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 60
+
+   * - port
+     - direction
+     - function
+   * - A1
+     - input
+     - operand A, bit 1
+   * - A0
+     - input
+     - operand A, bit 0
+   * - B1
+     - input
+     - operand B, bit 1
+   * - B0
+     - input
+     - operand B, bit 0
+   * - CIN
+     - input
+     - carry into bit 0
+   * - COUT
+     - output
+     - carry out of bit 1
+   * - SUM1
+     - output
+     - sum, bit 1
+   * - SUM0
+     - output
+     - sum, bit 0
+   * - VGND
+     - inout
+     - ground
+   * - VNB
+     - inout
+     - body of the nfets
+   * - VPB
+     - inout
+     - body of the pfets (n-well)
+   * - VPWR
+     - inout
+     - supply
+
+Carry stage
+-----------
+
+The limit carry_stage of the sign-off limits allows one dbfa_1 carry stage at
+most 0.5 of two fa_1 carry stages, for the worse of the rising and the falling
+carry. You measure it at schematic level with the carry probe::
+
+    make -C benches/probes -j3 dbfa_carry
+
+The probe needs ngspice and PDK_ROOT. It writes the CDL's devices as subcircuit
+calls into build/probes, builds one deck per corner from
+benches/probes/dbfa_carry.sp and runs each corner in its own ngspice process
+with one thread. The kit's models and its SPICE netlist of fa_1 are read from
+$PDK_ROOT. Each corner takes between one and one and a half minutes, and the
+log of each corner is build/probes/dbfa_carry_<corner>.log.
+
+Each deck holds a chain of three dbfa_1 and a chain of six fa_1, both driven
+from one CIN source with 100 ps rail-to-rail ramps. Every stage is held in
+propagate, with A1 = A0 = 1 and B1 = B0 = 0 for dbfa_1 and A = 1 and B = 0 for
+fa_1. Every SUM and the COUT of the last stage of each chain carry 5 fF. The
+probe measures the second dbfa_1 from CIN to COUT and the third and fourth fa_1
+together, from the COUT of the second to the COUT of the fourth, between
+half-supply crossings. The ratio of an edge is the dbfa_1 stage over the two
+fa_1 stages.
+
+The probe also checks that the last COUT of both chains settles at the supply
+after the rising carry and at ground after the falling one. At every corner
+both came within 10 uV of the rails. The target fails if a chain does not follow CIN
+or if any figure is missing from a log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 12 12 10 10 10
+
+   * - corner
+     - dbfa_1 rise (ps)
+     - dbfa_1 fall (ps)
+     - two fa_1 rise (ps)
+     - two fa_1 fall (ps)
+     - ratio rise
+     - ratio fall
+     - worse ratio
+   * - tt_027C_1v80
+     - 80.1
+     - 122.3
+     - 217.8
+     - 430.3
+     - 0.368
+     - 0.284
+     - 0.368
+   * - ss_125C_1v60
+     - 127.2
+     - 185.6
+     - 361.0
+     - 722.5
+     - 0.352
+     - 0.257
+     - 0.352
+   * - ff_n40C_1v95
+     - 56.8
+     - 87.7
+     - 156.9
+     - 290.9
+     - 0.362
+     - 0.302
+     - 0.362
+
+The corners use the kit's tt, ss and ff model sections at 1.80 V and 27 C,
+1.60 V and 125 C, and 1.95 V and -40 C. The rising carry is the worse edge at
+every corner, and all three corners are within the limit.
+
+Note that these are schematic-level figures. Neither the CDL nor the kit's
+SPICE netlist carries diffusion areas or wiring capacitance, so both chains run
+faster than extracted cells will. The figures must be checked again on the
+extracted cell when the carry benches of the specification exist.
+
+Comparison with the kit's Liberty
+---------------------------------
+
+As a second method, the fa_1 stage of the probe at tt is compared with the arc
+CIN to COUT of sky130_fd_sc_hd__fa_1 in the kit's Liberty library
+sky130_fd_sc_hd__tt_025C_1v80. The library times delays between 50 % crossings
+and slews between 20 % and 80 % of the supply, with a slew derate of 1. The
+probe therefore prints the 20 to 80 % transition of the carry into the third
+fa_1, which is the input slew of that stage. The load of the third fa_1 is the
+CIN pin of the fourth, taken from the same library as rise_capacitance for a
+rising carry and fall_capacitance for a falling one. Both points lie between
+the slew indices 23.1 ps and 53.1 ps and the load indices 3.40 fF and 8.85 fF,
+and the tables were interpolated linearly in slew and load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 16 16 12
+
+   * - edge of COUT
+     - input slew (ps)
+     - load (fF)
+     - library (ps)
+     - probe (ps)
+     - library over probe
+   * - rising, cell_rise
+     - 40.7
+     - 4.583
+     - 162.4
+     - 108.9
+     - 1.49
+   * - falling, cell_fall
+     - 48.7
+     - 4.463
+     - 368.8
+     - 215.1
+     - 1.71
+
+The edges agree in sense, because both methods find the falling carry about
+twice as slow as the rising one. The sizes disagree by more than 30 % on both
+edges. The factors in the last column are under 2, but the one of the falling
+edge is not well under it. The library is at 25 C and the probe at 27 C, which
+does not account for the gap.
+
+The kit characterised its library on netlists with the parasitics of its
+layout, which its SPICE netlist lacks, so the probe's fa_1 is expected to run
+faster than the library says. The ratios above compare two netlists without
+parasitics.
+
+Layout
+------
+
+dbfa_1 has no layout yet. Its area, its wiring capacitance and the carry
+stage on the extracted cell are added here when the cell is drawn.

@@ -9,7 +9,8 @@ its reviews and the template are described in doc/.
 | command | does |
 |---|---|
 | `make` | sets up `.venv`, draws every cell to GDS, writes its LEF abstract and extracts it with `signoff extract` |
-| `make test` | runs the unit tests, then `signoff run signoff/monopitch.toml` |
+| `make test` | runs the Icarus bench and the unit tests, then `signoff run signoff/monopitch.toml` |
+| `make icarus` | checks the Verilog views, the DBFA equations and the gate-level netlists on the DBFA truth table with Icarus Verilog |
 
 `make update-views` copies the rebuilt LEF files over the committed ones in lef/ after a layout change.
 
@@ -30,8 +31,10 @@ first release that is not built yet.
 | monopitch/layout | template, PCells, one module per cell, GDS and LEF writers |
 | monopitch/netlist | CDL reader and port-order readers |
 | schematics, lef, verilog | the committed CDL, LEF and Verilog views |
+| rtl | the DBFA equations and its 13-cell and 12-cell netlists of sky130_fd_sc_hd cells |
+| tb | Icarus bench with its runner, and the extraction of the DBFA truth table |
 | signoff | sign-off configuration, the locked limits and the open items |
 | benches/probes | ngspice probes of the review |
 | flow | OpenROAD track file |
-| tests | pytest tests, with own inputs in tests/cases |
+| tests | pytest tests, with own inputs in tests/cases, fixtures in tests/fixtures and fault patches in tests/faults |
 | doc | template, design review |
