@@ -475,3 +475,97 @@ against 151 ps for the changed one). The pass rule is that the setup measured
 at 5 fF must still store the new value at the largest Liberty load. At ss the
 kit's dlxtp_1 has a clock-to-Q of 368 ps against 183 ps for the changed probe
 latch, so the extra inverter leaves the clock-to-Q row far from its limit.
+
+Review of the dbfa_1 circuit
+----------------------------
+
+The schematic of dbfa_1 departs from the plan's description of the cell in
+three ways, and the change was reviewed before the cell is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Change against the plan
+   * - bit-0 sum
+     - A 10-transistor gate on P0B, G0B, CINB and C0,
+       SUM0 = not (P0B CINB + C0 (G0B + CINB)), instead of a mirror sum gate.
+       A mirror gate on A0, B0 and the carry in needs either CIN itself, which
+       may drive only the AOI21 and its inverter, or inverted operands.
+   * - bit-1 sum
+     - A 10-transistor gate on P1B, G1B, C0B and COUT,
+       SUM1 = not (P1B C0B + COUT (G1B + C0B)), instead of a mirror gate on
+       COUTB. COUT carries the sum gate's one n and one p gate in place of
+       COUTB.
+   * - sum outputs
+     - Both sums are driven by two-high stacks without an output inverter.
+   * - group terms
+     - NAND2 and NOR2 per bit, a NOR2 for P10 and an OAI21 for G10.
+
+One reviewer who had no part in the change read the requirements of the cell,
+the changed circuit and the schematic, and ran schematic-level ngspice decks of
+its own with the kit's models at the three signoff corners, ``.option
+gmin=1e-15``, one thread and 5 fF loads. The decks were kept outside the
+project, so the figures below are not reproduced by a target of the project.
+They are listed to be run again by the spec benches on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 34 22 12
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - D1
+     - dbfa_1 leaks more than two kit fa_1, so carry_leakage fails.
+     - blocker
+     - Mean over the 32 input states, each cell on its own supply: 15.6 pA
+       against 10.0 pA at tt (1.57), 58.5 pA against 28.4 pA at ss (2.06),
+       42.1 pA against 23.3 pA at ff (1.81), limit 1.0. At ss 94 % of it flows
+       through channels, spread over the carry AOI21 and COUT inverter (28 %),
+       the operand gates (22 %) and the sum gates (20 %). At tt most of it is
+       junction leakage, which follows the device count. One finger per carry
+       device (64 devices) still read 1.30, 1.75 and 1.48, and 0.42 um fingers
+       off the carry path read 2.03, 0.92 and 1.93, because narrow
+       pfet_01v8_hvt fingers leak more per micrometre.
+     - Cut the device count well below 64, or the plan must reopen the limit.
+       The limit is the specification's and is not eased here.
+     - Open. ``make -C benches/probes -j3 dbfa_leak`` reproduces the three
+       ratios on the committed schematic (doc/cells/dbfa_1.rst). The row
+       monopitch:spec:carry_leakage stays in signoff/pending until the carry
+       bench measures the extracted cells.
+   * - D2
+     - The area goal is out of reach with 73 devices.
+     - major
+     - Reasoned, not drawn. Pairing n and p fingers by gate, the netlist
+       needs at least 37 gate columns, 17.76 um at the 0.48 um pitch, and
+       with the column overhead of fa_1 the two rows need about 23 sites
+       (52 um2) against 21 sites for 48.046 um2.
+     - The same cut in devices as D1, then a drawn cell.
+     - Open (``release:cell:dbfa_1``).
+   * - D3
+     - The sum outputs have slow edges.
+     - minor
+     - With 5 fF, SUM1 rises in 334 ps at tt and 468 ps at ss (10 to 90 %),
+       SUM0 in 244 ps and 343 ps. No limit covers it, but the result latch's
+       setup grows with the slew on D.
+     - Characterise the latch's setup at these slews, or buffer the sums,
+       which works against D1.
+     - Open (``release:bench:latch``).
+
+The reviewer found no failing case in the logic (all 992 ordered pairs of
+input vectors at tt, ss and ff settle to within 10 % of a rail with the right
+value), in glitches on an unchanged output after one input changes (15 mV at
+most on COUT), in static contention (0.5 nA at most), in the carry stage at
+schematic level (0.368, 0.352 and 0.362, as in doc/cells/dbfa_1.rst), or in
+the rules of the plan that the netlist can show: G10 and P10 are off the carry
+path, the carry passes one AOI21 and one inverter, CIN sits next to COUTB in
+both stacks and drives only the AOI21 and its inverter, and SUM0 and C0 take
+CINB. CIN to SUM1 took 407 ps against 421 ps for two kit fa_1 at tt, so the
+sums settle no later than the kit's. The carry stage after extraction, the
+drawn area and the race of the fastest operand-to-SUM path were not checked,
+because dbfa_1 has no layout yet.

@@ -18,11 +18,13 @@ CARRY_FIGURES := supply_v dbfa_cout_high_v dbfa_cout_low_v kit_cout_high_v kit_c
 	kit_stage4_rise_ps kit_stage4_fall_ps kit_stage3_input_slew_rise_ps \
 	kit_stage3_input_slew_fall_ps ratio_rise ratio_fall worse_ratio
 
-.PHONY: all dbfa_carry clean
+.PHONY: all dbfa_carry dbfa_leak clean
 
 all: $(DECKS:%=$(LOGS)/%.log)
 
 dbfa_carry: $(CORNERS:%=$(LOGS)/dbfa_carry_%.log)
+
+dbfa_leak: $(CORNERS:%=$(LOGS)/dbfa_leak_%.log)
 
 $(LOGS)/latch_q_feedback.log $(LOGS)/latch_split_feedback.log: setup_bench.inc
 
@@ -38,7 +40,7 @@ $(LOGS)/dbfa_1.cir: ../../schematics/dbfa_1.cdl
 	@mkdir -p $(LOGS)
 	sed -e 's/^M/X/' $< > $@
 
-.SECONDARY: $(LOGS)/dbfa_1.cir $(CORNERS:%=$(LOGS)/dbfa_carry_%.sp)
+.SECONDARY: $(LOGS)/dbfa_1.cir $(CORNERS:%=$(LOGS)/dbfa_carry_%.sp) $(CORNERS:%=$(LOGS)/dbfa_leak_%.sp)
 
 $(LOGS)/dbfa_carry_%.sp: dbfa_carry.sp
 	$(if $($*),,$(error no corner named $*))
@@ -59,6 +61,25 @@ $(LOGS)/dbfa_carry_%.log: $(LOGS)/dbfa_carry_%.sp $(LOGS)/dbfa_1.cir .spiceinit
 	done
 	@grep -q '^dbfa_propagates = 1$$' $@.part && grep -q '^kit_propagates = 1$$' $@.part || \
 		{ echo "$*: a chain does not propagate CIN" >&2; exit 1; }
+	@mv $@.part $@
+	@grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $*: /'
+
+$(LOGS)/dbfa_leak_%.sp: dbfa_leak.sp
+	$(if $($*),,$(error no corner named $*))
+	@mkdir -p $(LOGS)
+	sed -e 's/@process@/$(word 1,$($*))/' -e 's/@temp@/$(word 2,$($*))/' \
+		-e 's/@vdd@/$(word 3,$($*))/' $< > $@
+
+# A log with an error, fewer than 32 states or a missing figure fails the corner.
+$(LOGS)/dbfa_leak_%.log: $(LOGS)/dbfa_leak_%.sp $(LOGS)/dbfa_1.cir .spiceinit
+	@echo "running dbfa_leak at $*"
+	@ngspice -b $< > $@.part 2>&1 || { echo "ngspice failed at $*, see $@.part" >&2; exit 1; }
+	@! grep -qi error $@.part || { echo "$*: errors in $@.part" >&2; exit 1; }
+	@test "$$(grep -c '^state [0-9]* dbfa_pa' $@.part)" = 32 || { echo "$*: not 32 states in $@.part" >&2; exit 1; }
+	@for name in dbfa_mean_pa kit_two_mean_pa leakage_ratio; do \
+		grep -Eq "^$$name = -?[0-9.]+([eE][-+]?[0-9]+)?$$" $@.part || \
+			{ echo "$*: no figure $$name in $@.part" >&2; exit 1; }; \
+	done
 	@mv $@.part $@
 	@grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $*: /'
 

@@ -246,6 +246,48 @@ layout, which its SPICE netlist lacks, so the probe's fa_1 is expected to run
 faster than the library says. The ratios above compare two netlists without
 parasitics.
 
+Leakage
+-------
+
+The limit carry_leakage allows dbfa_1 at most the leakage of two chained fa_1,
+as the mean over the 32 input states. You measure it at schematic level with
+the leakage probe::
+
+    make -C benches/probes -j3 dbfa_leak
+
+Each corner's deck holds one dbfa_1 and two chained fa_1, each on a supply of
+its own, sets the 32 states of A1, A0, B1, B0 and CIN in turn, and takes the
+supply current of each cell from an operating point with ``.option
+gmin=1e-15``. A corner fails if ngspice reports an error, if fewer than 32
+states are printed or if a figure is missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 26 16
+
+   * - corner
+     - dbfa_1 mean (pA)
+     - two fa_1 mean (pA)
+     - ratio
+   * - tt_027C_1v80
+     - 15.6
+     - 10.0
+     - 1.57
+   * - ss_125C_1v60
+     - 58.5
+     - 28.4
+     - 2.06
+   * - ff_n40C_1v95
+     - 42.1
+     - 23.3
+     - 1.81
+
+The schematic misses the limit of 1.0 at every corner (finding D1 of the design
+review). A deck written apart by the reviewer, with the 32 states as 32 copies
+of the cells in one operating point, gave the same three ratios to three
+digits. Like the carry figures, these are schematic-level figures, and the row
+is judged on the extracted cells.
+
 Layout
 ------
 

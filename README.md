@@ -34,7 +34,7 @@ first release that is not built yet.
 | rtl | the DBFA equations and its 13-cell and 12-cell netlists of sky130_fd_sc_hd cells |
 | tb | Icarus bench with its runner, and the extraction of the DBFA truth table |
 | signoff | sign-off configuration, the locked limits and the open items |
-| benches/probes | ngspice probes of the review |
+| benches/probes | ngspice probes of the reviews, and the carry and leakage probes of dbfa_1's schematic |
 | flow | OpenROAD track file |
 | tests | pytest tests, with own inputs in tests/cases, fixtures in tests/fixtures and fault patches in tests/faults |
 | doc | template, design review |
