@@ -5,9 +5,10 @@ The plan of the library went through two reviews before its central cells were
 drawn. Every finding below gives the case that failed, the change made to the
 plan and the test or run that shows the change holds. A finding stays open
 until that test or run exists and passes in CI. So far CI builds the template,
-the PCells, the tap cell and fa_1, runs the unit tests and judges the cells
-with ``signoff run signoff/monopitch.toml``. Where a finding waits for a part
-that is not built, the status names the part and its row in signoff/pending.
+the PCells, the tap cell, fa_1 and dbfa_1, runs the unit tests and the Icarus
+bench, and judges the cells with ``signoff run signoff/monopitch.toml``.
+Where a finding waits for a part that is not built, the status names the part
+and its row in signoff/pending.
 
 First review
 ------------
@@ -184,8 +185,8 @@ netgen and KLayout runs.
        0.23 um and CIN on the track at 6.67 um, so a vertical met2 wire on
        either track reaches the pin in both orientations. The two pins are
        not on one track, so the stack generator must offset fa_1 against
-       dbfa_1. Open until the hybrid block is routed
-       (``release:block:hybrid``).
+       dbfa_1, whose CIN and COUT share the track at 8.97 um. Open until the
+       hybrid block is routed (``release:block:hybrid``).
 
 Second review
 -------------
@@ -546,7 +547,9 @@ They are listed to be run again by the spec benches on the extracted cell.
        with the column overhead of fa_1 the two rows need about 23 sites
        (52 um2) against 21 sites for 48.046 um2.
      - The same cut in devices as D1, then a drawn cell.
-     - Open (``release:cell:dbfa_1``).
+     - Open. The drawn cell is 28 sites wide, 61.309 um2 in
+       ``signoff run signoff/monopitch.toml``, and the row
+       monopitch:goals:dbfa_1.area_um2 stays in signoff/pending.
    * - D3
      - The sum outputs have slow edges.
      - minor

@@ -25,7 +25,7 @@ The status column says how each number has been shown to hold. "drc" is signoff'
    * - double site ``monopitch_double``
      - 0.46 x 4.76
      - two rows, VGND on both outer edges
-     - track check, no drawn cell yet
+     - drc and abutment (dbfa_1), track check
    * - met1 supply rails
      - 0.48 wide, centred on the row edges
      - met1.1 (0.14), met1.2 (0.14)
@@ -104,12 +104,16 @@ The status column says how each number has been shown to hold. "drc" is signoff'
      - drc and abutment (tap, fa_1)
    * - nsdm top edge
      - 1.04
-     - nsd.5a (0.125) around n-diffusion, nsdm.1 (0.38) to the tap's nsdm at 1.42
-     - drc and abutment (fa_1)
+     - nsd.5a (0.125) around n-diffusion, nsdm.1 (0.38) to the tap's nsdm at 1.53
+     - drc and abutment (fa_1, dbfa_1)
    * - psdm bottom edge
      - 1.23
      - psd.5a (0.125) around p-diffusion, psdm.1 (0.38) to the tap's psdm at 0.85
-     - drc and abutment (fa_1)
+     - drc and abutment (fa_1, dbfa_1)
+   * - implants past the rails
+     - nsdm 0.19 below the VGND edge, psdm 0.19 above the VPWR edge
+     - nsdm.2 and psdm.2 (0.38) across the rail, also where a tap meets a cell at a corner
+     - drc and abutment (tap, fa_1, dbfa_1)
    * - npc
      - y = 0.845 to 1.215
      - licon.6 (0.045), npc.1 (0.27), npc.2 (0.27)
@@ -177,6 +181,11 @@ fa_1 carries its inputs A, B and CIN on three met1 tracks (0.85, 1.19 and 1.53) 
 Status of the proof
 -------------------
 
-``signoff run signoff/monopitch.toml`` (signoff 1.6c), as CI runs it, reports no violation for the tap and fa_1 in drc, with Magic's full rules and the KLayout deck with its FEOL, BEOL and off-grid checks, and no violation in abutment on the side-by-side junctions of both cells in flipped rows of 2.38. fa_1 uses the full fingers of both bands, the middle gap, the contact row and the 0.48 pitch, so those numbers are now shown by drc and abutment. The lower p contact row (1.525) and the double site have no drawn cell yet.
+``signoff run signoff/monopitch.toml`` (signoff 1.6c), as CI runs it, reports no violation for the tap, fa_1 and dbfa_1 in drc, with Magic's full rules and the KLayout deck with its FEOL, BEOL and off-grid checks, and no violation in abutment on the junctions of the cells in flipped rows of 2.38 and in rows of 4.76 with dbfa_1. fa_1 uses the full fingers of both bands, the middle gap, the contact row and the 0.48 pitch, and dbfa_1 uses the double site, so those numbers are now shown by drc and abutment. The lower p contact row (1.525) has no drawn cell yet.
+
+Implant bands at the rails
+--------------------------
+
+Every cell's nsdm reaches 0.19 past its VGND edge and its psdm 0.19 past its VPWR edge, as in the kit's cells, and the tap follows the same rule: nsdm from the VGND edge to 0.19, psdm from there to 0.85 around the substrate tie, nsdm from 1.53 around the n-well tie and psdm in the last 0.19 below VPWR. Each rail therefore lies in one implant band 0.38 wide, whatever stands on either side of it. Without this, a tap beside a cell in one row and a cell beside a tap in the next row meet at a single corner on the VGND rail, nsdm to nsdm and psdm to psdm, which the KLayout deck flags as nsdm.1, nsdm.2, psdm.1 and psdm.2. To fit the tie and its implant enclosure in the band from 0.19 to 0.85, the tap's ties are 0.175 wide, which keeps the tie area at 0.0718 um2 against the 0.0701 um2 of nsd.10b and psd.10b.
 
 The unit tests of the template check the arithmetic above, including one case just past each limit, and compare the PCells' rule constants with both decks.

@@ -20,10 +20,11 @@ def track_pin(canvas, text, track, shift=0):
     return canvas.pin(text, "li1", x, PIN_BOTTOM, x + 170, PIN_TOP)
 
 
-def small_cell(folder, name, sites=2, pins=(("A", 0, 0), ("Y", 1, 0)), extra=None):
+def small_cell(folder, name, sites=2, pins=(("A", 0, 0), ("Y", 1, 0)), extra=None, rows=1):
     """Write a template cell with li1 pins to folder/name.gds and return its path."""
-    canvas = Canvas(name, sites=sites)
-    canvas.row_template()
+    canvas = Canvas(name, sites=sites, rows=rows)
+    for row in range(rows):
+        canvas.row_template(row=row, flipped=row % 2 == 1)
     for text, track, shift in pins:
         track_pin(canvas, text, track, shift)
     if extra:
@@ -64,6 +65,23 @@ def test_size_is_whole_sites(tmp_path, name, sites):
     assert height == tp.ROW_HEIGHT
     assert site == [tp.SITE]
     assert f"MACRO {name}" in text and text.rstrip().endswith("END LIBRARY")
+
+
+def test_double_height_cell_takes_the_double_site(tmp_path):
+    gds = small_cell(tmp_path, "order_ay", rows=2)
+    text, _ = written(tmp_path, gds)
+    site = re.findall(r"^\s*SITE (\S+) ;", text, re.M)
+    size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", text, re.M)
+    print(f"two rows: SIZE {size.group(1)} BY {size.group(2)}, SITE {' '.join(site)}", flush=True)
+    assert site == [tp.SITE_DOUBLE]
+    assert round(float(size.group(2)) * 1000) == 2 * tp.ROW_HEIGHT
+
+
+def test_triple_height_cell_is_refused(tmp_path):
+    gds = small_cell(tmp_path, "order_ay", rows=3)
+    with pytest.raises(lef.LefError, match="no site is 7.140 um high") as error:
+        lef.abstract(gds, SCHEMATIC)
+    print(f"three rows: {error.value}", flush=True)
 
 
 def test_pin_on_last_track_is_accepted(tmp_path):

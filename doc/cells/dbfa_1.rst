@@ -291,5 +291,64 @@ is judged on the extracted cells.
 Layout
 ------
 
-dbfa_1 has no layout yet. Its area, its wiring capacitance and the carry
-stage on the extracted cell are added here when the cell is drawn.
+The cell is 28 sites wide and two rows high, 12.88 x 4.76 um on the site
+``monopitch_double``. Its lower half is an N row that holds bit 0: the NAND2 and
+NOR2 of A0 and B0, the OAI21 of C0, the bit 0 sum gate, the carry in inverter
+and the carry AOI21. Its upper half is an FS row that holds bit 1: the NAND2 and
+NOR2 of A1 and B1, the C0B inverter, the bit 1 sum gate, the carry out inverter
+and the gates of P10 and G10. VGND runs on both outer rails and VPWR with the
+shared n-well along the middle.
+
+Each gate is one strip of shared diffusion, and a strip ends one gate pitch
+before the next. A gate output crosses the row of poly contacts in li1 at the
+end of its strip, 0.36 um from the nearest gate contact, where it joins its n
+and p contacts. p nodes that appear more than once are joined in li1 below the
+p contacts, and the few n nodes that do are joined by short met1 wires on the
+lowest track. The other nets are routed by the grid router of
+monopitch/layout/rowplan.py on the five free met1 tracks of each row and on
+met2, which also has two tracks over the shared VPWR rail. The router takes the
+nets in a fixed order and runs a fixed number of rounds, so the layout follows
+from the plan in monopitch/layout/cells/dbfa_1.py alone.
+
+Every pin is li1 over a vertical track. CIN and COUT are on the same track, so
+a met2 wire joins the COUT of one stage to the CIN of the stage above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 20 50
+
+   * - pin
+     - track x (um)
+     - row
+     - li1 under the pin
+   * - A0, A1
+     - 0.69
+     - lower, upper
+     - gate contact of the NAND2
+   * - B0, B1
+     - 1.15
+     - lower, upper
+     - gate contact of the NAND2, widened to the track
+   * - CIN
+     - 8.97
+     - lower
+     - gate contact of the carry in inverter, widened to the track
+   * - COUT
+     - 8.97
+     - upper, near the top edge
+     - n contact of the carry out inverter, widened to the track
+   * - SUM0
+     - 5.29
+     - lower
+     - p contact of the bit 0 sum gate
+   * - SUM1
+     - 7.13
+     - upper
+     - p contact of the bit 1 sum gate
+
+``signoff run signoff/monopitch.toml`` finds no violation in drc, abutment,
+lvs, lef, original and logic for the cell, and measures 61.309 um2 and 42.43 fF
+of wiring. The area is over its goal of 48.046 um2 (finding D2 of the design
+review). Whether two met1 tracks reach every pin from outside the cell is not
+checked yet, and the carry stage and the leakage on the extracted cell wait for
+the carry bench.

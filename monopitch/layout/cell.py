@@ -67,6 +67,10 @@ class Canvas:
         if implants:
             self.rect("nsdm", 0, y(0), self.width, y(tp.NSDM_TOP))
             self.rect("psdm", 0, y(tp.PSDM_BOTTOM), self.width, y(tp.ROW_HEIGHT))
+
+            # Reach past both rails, so that every cell and the tap share one implant band on each rail.
+            self.overhang("nsdm", 0, y(0), self.width, y(-tp.IMPLANT_PAST_RAIL))
+            self.overhang("psdm", 0, y(tp.ROW_HEIGHT), self.width, y(tp.ROW_HEIGHT + tp.IMPLANT_PAST_RAIL))
         self.rect("areaid.sc", 0, y(0), self.width, y(tp.ROW_HEIGHT))
         self.rail("VGND", y(0))
         self.rail("VPWR", y(tp.ROW_HEIGHT))

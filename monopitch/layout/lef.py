@@ -42,7 +42,7 @@ def labels(layout, cell, name):
             for item in cell.begin_shapes_rec(index).each() if item.shape().is_text()]
 
 
-def abstract(gds, schematic, name=None, site=tp.SITE):
+def abstract(gds, schematic, name=None):
     """Return the LEF text of one cell."""
     layout = db.Layout()
     layout.read(str(gds))
@@ -57,6 +57,9 @@ def abstract(gds, schematic, name=None, site=tp.SITE):
     if outline.left != 0 or outline.bottom != 0 or outline.width() % tp.SITE_WIDTH or \
             outline.height() % tp.ROW_HEIGHT:
         raise LefError(f"{name}: outline {outline} is not a whole number of sites from the origin")
+    site = {1: tp.SITE, 2: tp.SITE_DOUBLE}.get(outline.height() // tp.ROW_HEIGHT)
+    if site is None:
+        raise LefError(f"{name}: no site is {um(outline.height())} um high")
 
     # pins from the labelled pin shapes
     pins, covered = {}, {metal: db.Region() for metal in METALS}

@@ -1,0 +1,113 @@
+"""Row plans and the grid router."""
+
+import pytest
+
+from monopitch.layout import rowplan as rp
+from monopitch.layout import template as tp
+from monopitch.layout.cell import Canvas
+
+
+def report(text):
+    print(f"rowplan: {text}", flush=True)
+
+
+def empty_grid(columns=60):
+    row = rp.Row("row", [], [])
+    return rp.Grid([row], 0, columns, columns * rp.FINE), row
+
+
+# spacing between nets
+@pytest.mark.parametrize("gap, clashes", [(139, 1), (140, 0)])
+def test_other_net_spacing_limit(gap, clashes):
+    grid, _ = empty_grid()
+    grid.add(1, (1000, 500, 1200, 640), "A")
+    found = grid.clashes(1, (1200 + gap, 500, 1500, 640), "B")
+    report(f"met1 of B {gap} nm from A: {found} clashes")
+    assert found == clashes
+
+
+def test_own_net_never_clashes():
+    grid, _ = empty_grid()
+    grid.add(2, (1000, 500, 1200, 640), "A")
+    assert grid.clashes(2, (1210, 500, 1500, 640), "A") == 0
+    report("met2 of A 10 nm from A: no clash")
+
+
+def test_fixed_metal_cannot_be_crossed():
+    grid, _ = empty_grid()
+    grid.add(1, (1000, 500, 1200, 640), "A", fixed=True)
+    assert grid.clashes(1, (1100, 500, 1500, 640), "B") is None
+    report("met1 over fixed met1 of another net: refused")
+
+
+def test_metal_past_the_cell_edge_is_refused():
+    grid, _ = empty_grid(columns=20)
+    assert grid.clashes(1, (rp.EDGE - 5, 500, 800, 640), "A") is None
+    assert grid.clashes(1, (rp.EDGE, 500, 800, 640), "A") == 0
+    report(f"metal {rp.EDGE - 5} nm from the edge refused, {rp.EDGE} nm accepted")
+
+
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_violations_across_buckets_in_both_orders(first, second):
+    grid, _ = empty_grid()
+    boxes = {"A": (1300, 500, 1430, 640), "B": (1560, 500, 1700, 640)}
+    grid.add(2, boxes[first], first)
+    grid.add(2, boxes[second], second)
+    found = {net for net, _, _ in grid.violations()}
+    report(f"{first} then {second}, 130 nm apart across a bucket edge: {sorted(found)}")
+    assert found == {"A", "B"}
+
+
+def test_no_violation_at_the_limit():
+    grid, _ = empty_grid()
+    grid.add(2, (1300, 500, 1430, 640), "A")
+    grid.add(2, (1570, 500, 1700, 640), "B")
+    assert grid.violations() == set()
+    report("140 nm apart: no violation")
+
+
+# routing
+def test_route_goes_round_fixed_metal():
+    grid, row = empty_grid()
+    level = grid.level(row, 3)
+    wall = (grid.x(20) - 200, grid.y(level) - 200, grid.x(20) + 200, grid.y(level) + 200)
+    grid.add(1, wall, "B", fixed=True)
+    path = grid.route("A", {(10, level, 1)}, {(30, level, 1)})
+    layers = {node[2] for node in path}
+    report(f"path of {len(path)} nodes around a fixed block on track 3, layers {sorted(layers)}")
+    assert path[0] == (10, level, 1) and path[-1] == (30, level, 1)
+    assert 2 in layers or any(node[1] != level for node in path)
+
+
+def test_route_reports_no_path():
+    grid, row = empty_grid()
+    level = grid.level(row, 3)
+    grid.add(1, (0, 0, grid.width, tp.ROW_HEIGHT), "B", fixed=True)
+    assert grid.route("A", {(10, level, 1)}, {(30, level, 1)}) is None
+    report("path through fixed metal of another net: none")
+
+
+def test_runs():
+    assert rp.runs([1, 2, 3, 5, 6, 9]) == [(1, 3), (5, 6), (9, 9)]
+    assert rp.runs([]) == []
+    report("runs of 1 2 3 5 6 9: (1, 3) (5, 6) (9, 9)")
+
+
+# plans
+def test_li1_joining_two_nets_is_refused():
+    features = rp.Features()
+    a = features.add("A", None, 100, (2,), "pad")
+    b = features.add("B", None, 700, (2,), "pad")
+    with pytest.raises(rp.PlanError, match="li1 joins A and B") as error:
+        features.union(a, b)
+    report(f"join of A and B: {error.value}")
+
+
+def test_strip_without_enough_gates_is_refused():
+    canvas = Canvas("plan", sites=6)
+    canvas.row_template()
+    row = rp.Row("row", ["A", None], [rp.Strip("n", 0, ["VGND", "Y", "VGND"])], start=500)
+    drawing = rp.Drawing(canvas, [row])
+    with pytest.raises(rp.PlanError, match="no gate for every finger") as error:
+        drawing.devices()
+    report(f"two fingers over one gate: {error.value}")

@@ -28,7 +28,7 @@ first release that is not built yet.
 
 | folder | holds |
 |---|---|
-| monopitch/layout | template, PCells, one module per cell, GDS and LEF writers |
+| monopitch/layout | template, PCells, row plans and their grid router, one module per cell, GDS and LEF writers |
 | monopitch/netlist | CDL reader and port-order readers |
 | schematics, lef, verilog | the committed CDL, LEF and Verilog views |
 | rtl | the DBFA equations and its 13-cell and 12-cell netlists of sky130_fd_sc_hd cells |
