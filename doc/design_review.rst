@@ -481,7 +481,8 @@ Review of the dbfa_1 circuit
 ----------------------------
 
 The schematic of dbfa_1 departs from the plan's description of the cell in
-three ways, and the change was reviewed before the cell is drawn.
+four ways, and the changed circuit went through a review of its own before
+the cell was drawn.
 
 .. list-table::
    :header-rows: 1

@@ -42,11 +42,16 @@ $(LOGS)/dbfa_1.cir: ../../schematics/dbfa_1.cdl
 
 .SECONDARY: $(LOGS)/dbfa_1.cir $(CORNERS:%=$(LOGS)/dbfa_carry_%.sp) $(CORNERS:%=$(LOGS)/dbfa_leak_%.sp)
 
-$(LOGS)/dbfa_carry_%.sp: dbfa_carry.sp
+# write one corner's deck from a template, with the corner named by the stem
+define corner_deck
 	$(if $($*),,$(error no corner named $*))
 	@mkdir -p $(LOGS)
 	sed -e 's/@process@/$(word 1,$($*))/' -e 's/@temp@/$(word 2,$($*))/' \
 		-e 's/@vdd@/$(word 3,$($*))/' $< > $@
+endef
+
+$(LOGS)/dbfa_carry_%.sp: dbfa_carry.sp
+	$(corner_deck)
 
 # Keep a failed run's output in the .part file. A figure that is missing or
 # not a number, or a chain that does not follow CIN, fails the corner.
@@ -65,10 +70,7 @@ $(LOGS)/dbfa_carry_%.log: $(LOGS)/dbfa_carry_%.sp $(LOGS)/dbfa_1.cir .spiceinit
 	@grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $*: /'
 
 $(LOGS)/dbfa_leak_%.sp: dbfa_leak.sp
-	$(if $($*),,$(error no corner named $*))
-	@mkdir -p $(LOGS)
-	sed -e 's/@process@/$(word 1,$($*))/' -e 's/@temp@/$(word 2,$($*))/' \
-		-e 's/@vdd@/$(word 3,$($*))/' $< > $@
+	$(corner_deck)
 
 # A log with an error, fewer than 32 states or a missing figure fails the corner.
 $(LOGS)/dbfa_leak_%.log: $(LOGS)/dbfa_leak_%.sp $(LOGS)/dbfa_1.cir .spiceinit

@@ -386,11 +386,7 @@ class Grid:
         table = self.shapes[layer]
         for bucket in self.buckets(box):
             for other, owner, fixed in table.get(bucket, ()):
-                if owner == net:
-                    continue
-                dx = max(box[0] - other[2], other[0] - box[2])
-                dy = max(box[1] - other[3], other[1] - box[3])
-                if max(dx, dy) < MET_SPACE:
+                if owner != net and too_close(box, other):
                     if fixed:
                         return None
                     count += 1 + self.history.get(self.spot(layer, other), 0)
@@ -422,11 +418,7 @@ class Grid:
                         continue
                     for bucket in self.buckets(box):
                         for other, owner, _ in table.get(bucket, ()):
-                            if owner == net:
-                                continue
-                            dx = max(box[0] - other[2], other[0] - box[2])
-                            dy = max(box[1] - other[3], other[1] - box[3])
-                            if max(dx, dy) < MET_SPACE:
+                            if owner != net and too_close(box, other):
                                 found.add((net, layer, box))
                                 found.add((owner, layer, other))
         return found
@@ -500,6 +492,13 @@ class Grid:
             else:
                 self.add(2, self.line(a[0], a[1], b[1]), net)
         return vias
+
+
+def too_close(box, other):
+    """Whether two rectangles on one metal are closer than met1.2 and met2.2 allow."""
+    dx = max(box[0] - other[2], other[0] - box[2])
+    dy = max(box[1] - other[3], other[1] - box[3])
+    return max(dx, dy) < MET_SPACE
 
 
 def jumper_spans(row):
