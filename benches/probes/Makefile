@@ -18,13 +18,18 @@ CARRY_FIGURES := supply_v dbfa_cout_high_v dbfa_cout_low_v kit_cout_high_v kit_c
 	kit_stage4_rise_ps kit_stage4_fall_ps kit_stage3_input_slew_rise_ps \
 	kit_stage3_input_slew_fall_ps ratio_rise ratio_fall worse_ratio
 
-.PHONY: all dbfa_carry dbfa_leak clean
+.PHONY: all dbfa_carry dbfa_leak dbfa_carry_extracted dbfa_leak_extracted clean
 
 all: $(DECKS:%=$(LOGS)/%.log)
 
 dbfa_carry: $(CORNERS:%=$(LOGS)/dbfa_carry_%.log)
 
 dbfa_leak: $(CORNERS:%=$(LOGS)/dbfa_leak_%.log)
+
+# the same probes on Magic's extraction of dbfa_1 and of the kit's fa_1
+EXTRACTED := ../../build/extracted
+dbfa_carry_extracted: $(CORNERS:%=$(LOGS)/extracted/dbfa_carry_%.log)
+dbfa_leak_extracted: $(CORNERS:%=$(LOGS)/extracted/dbfa_leak_%.log)
 
 $(LOGS)/latch_q_feedback.log $(LOGS)/latch_split_feedback.log: setup_bench.inc
 
@@ -40,7 +45,8 @@ $(LOGS)/dbfa_1.cir: ../../schematics/dbfa_1.cdl
 	@mkdir -p $(LOGS)
 	sed -e 's/^M/X/' $< > $@
 
-.SECONDARY: $(LOGS)/dbfa_1.cir $(CORNERS:%=$(LOGS)/dbfa_carry_%.sp) $(CORNERS:%=$(LOGS)/dbfa_leak_%.sp)
+.SECONDARY: $(LOGS)/dbfa_1.cir $(CORNERS:%=$(LOGS)/dbfa_carry_%.sp) $(CORNERS:%=$(LOGS)/dbfa_leak_%.sp) \
+	$(CORNERS:%=$(LOGS)/extracted/dbfa_carry_%.sp) $(CORNERS:%=$(LOGS)/extracted/dbfa_leak_%.sp)
 
 # write one corner's deck from a template, with the corner named by the stem
 define corner_deck
@@ -55,35 +61,63 @@ $(LOGS)/dbfa_carry_%.sp: dbfa_carry.sp
 
 # Keep a failed run's output in the .part file. A figure that is missing or
 # not a number, or a chain that does not follow CIN, fails the corner.
-$(LOGS)/dbfa_carry_%.log: $(LOGS)/dbfa_carry_%.sp $(LOGS)/dbfa_1.cir .spiceinit
-	@echo "running dbfa_carry at $*"
-	@start=$$(date +%s); \
+define carry_run
+	echo "running $(notdir $<)"
+	start=$$(date +%s); \
 	ngspice -b $< > $@.part 2>&1 || { echo "ngspice failed at $*, see $@.part" >&2; exit 1; }; \
 	echo "run_time_s = $$(( $$(date +%s) - start ))" >> $@.part
-	@for name in $(CARRY_FIGURES); do \
+	for name in $(CARRY_FIGURES); do \
 		grep -Eq "^$$name = -?[0-9.]+([eE][-+]?[0-9]+)?$$" $@.part || \
 			{ echo "$*: no figure $$name in $@.part" >&2; exit 1; }; \
 	done
-	@grep -q '^dbfa_propagates = 1$$' $@.part && grep -q '^kit_propagates = 1$$' $@.part || \
+	grep -q '^dbfa_propagates = 1$$' $@.part && grep -q '^kit_propagates = 1$$' $@.part || \
 		{ echo "$*: a chain does not propagate CIN" >&2; exit 1; }
-	@mv $@.part $@
-	@grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $*: /'
+	mv $@.part $@
+	grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $*: /'
+endef
+
+$(LOGS)/dbfa_carry_%.log: $(LOGS)/dbfa_carry_%.sp $(LOGS)/dbfa_1.cir .spiceinit
+	@$(carry_run)
 
 $(LOGS)/dbfa_leak_%.sp: dbfa_leak.sp
 	$(corner_deck)
 
 # A log with an error, fewer than 32 states or a missing figure fails the corner.
-$(LOGS)/dbfa_leak_%.log: $(LOGS)/dbfa_leak_%.sp $(LOGS)/dbfa_1.cir .spiceinit
-	@echo "running dbfa_leak at $*"
-	@ngspice -b $< > $@.part 2>&1 || { echo "ngspice failed at $*, see $@.part" >&2; exit 1; }
-	@! grep -qi error $@.part || { echo "$*: errors in $@.part" >&2; exit 1; }
-	@test "$$(grep -c '^state [0-9]* dbfa_pa' $@.part)" = 32 || { echo "$*: not 32 states in $@.part" >&2; exit 1; }
-	@for name in dbfa_mean_pa kit_two_mean_pa leakage_ratio; do \
+define leak_run
+	echo "running $(notdir $<)"
+	ngspice -b $< > $@.part 2>&1 || { echo "ngspice failed at $*, see $@.part" >&2; exit 1; }
+	! grep -qi error $@.part || { echo "$*: errors in $@.part" >&2; exit 1; }
+	test "$$(grep -c '^state [0-9]* dbfa_pa' $@.part)" = 32 || { echo "$*: not 32 states in $@.part" >&2; exit 1; }
+	for name in dbfa_mean_pa kit_two_mean_pa leakage_ratio; do \
 		grep -Eq "^$$name = -?[0-9.]+([eE][-+]?[0-9]+)?$$" $@.part || \
 			{ echo "$*: no figure $$name in $@.part" >&2; exit 1; }; \
 	done
-	@mv $@.part $@
-	@grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $*: /'
+	mv $@.part $@
+	grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $*: /'
+endef
+
+$(LOGS)/dbfa_leak_%.log: $(LOGS)/dbfa_leak_%.sp $(LOGS)/dbfa_1.cir .spiceinit
+	@$(leak_run)
+
+# include the extracted cells in place of the CDL and the kit's netlist
+$(LOGS)/extracted/%.sp: $(LOGS)/%.sp $(EXTRACTED)/dbfa_1.spice $(EXTRACTED)/sky130_fd_sc_hd__fa_1.spice
+	@mkdir -p $(LOGS)/extracted
+	sed -e 's#^\.include dbfa_1\.cir#.include ../../extracted/dbfa_1.spice#' \
+		-e 's#^\.include .*/sky130_fd_sc_hd\.spice#.include ../../extracted/sky130_fd_sc_hd__fa_1.spice#' $< > $@
+	@grep -q 'extracted/dbfa_1.spice' $@ && grep -q 'extracted/sky130_fd_sc_hd__fa_1.spice' $@ || \
+		{ echo "$@ does not include both extracted cells" >&2; rm -f $@; exit 1; }
+
+$(EXTRACTED)/dbfa_1.spice:
+	@echo "no $@: run make in the project's root first" >&2; exit 1
+
+$(EXTRACTED)/sky130_fd_sc_hd__fa_1.spice:
+	cd ../.. && signoff extract signoff/monopitch.toml sky130_fd_sc_hd__fa_1
+
+$(LOGS)/extracted/dbfa_carry_%.log: $(LOGS)/extracted/dbfa_carry_%.sp .spiceinit
+	@$(carry_run)
+
+$(LOGS)/extracted/dbfa_leak_%.log: $(LOGS)/extracted/dbfa_leak_%.sp .spiceinit
+	@$(leak_run)
 
 clean:
 	rm -rf $(LOGS)

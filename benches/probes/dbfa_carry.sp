@@ -4,7 +4,7 @@ Carry stage of dbfa_1 against two stages of the kit's fa_1
 .include dbfa_1.cir
 .temp @temp@
 .option gmin=1e-15
-.param vdd=@vdd@ tup=1n tdown=5n
+.param vdd=@vdd@ tup=1n tdown=7n
 
 * supplies and carry in
 vpwr vpwr 0 {vdd}
@@ -39,7 +39,7 @@ cks5 ks5 0 5f
 cks6 ks6 0 5f
 
 .control
-tran 1p 9n
+tran 1p 13n
 let supply = v(vpwr)[0]
 let half = supply / 2
 let low = 0.2 * supply
@@ -47,10 +47,10 @@ let high = 0.8 * supply
 echo "supply_v = $&supply"
 
 * check that the last carry of each chain follows CIN to both rails
-meas tran dbfa_high find v(d3) at=4.9n
-meas tran dbfa_low find v(d3) at=8.9n
-meas tran kit_high find v(k6) at=4.9n
-meas tran kit_low find v(k6) at=8.9n
+meas tran dbfa_high find v(d3) at=6.9n
+meas tran dbfa_low find v(d3) at=12.9n
+meas tran kit_high find v(k6) at=6.9n
+meas tran kit_low find v(k6) at=12.9n
 let dbfa_propagates = dbfa_high gt 0.9 * supply and dbfa_low lt 0.1 * supply
 let kit_propagates = kit_high gt 0.9 * supply and kit_low lt 0.1 * supply
 echo "dbfa_cout_high_v = $&dbfa_high"

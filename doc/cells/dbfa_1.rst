@@ -135,8 +135,8 @@ The probe needs ngspice and PDK_ROOT. It writes the CDL's devices as subcircuit
 calls into build/probes, builds one deck per corner from
 benches/probes/dbfa_carry.sp and runs each corner in its own ngspice process
 with one thread. The kit's models and its SPICE netlist of fa_1 are read from
-$PDK_ROOT. Each corner takes between one and one and a half minutes, and the
-log of each corner is build/probes/dbfa_carry_<corner>.log.
+$PDK_ROOT. Each corner takes about two minutes, and the log of each corner is
+build/probes/dbfa_carry_<corner>.log.
 
 Each deck holds a chain of three dbfa_1 and a chain of six fa_1, both driven
 from one CIN source with 100 ps rail-to-rail ramps. Every stage is held in
@@ -197,6 +197,59 @@ Note that these are schematic-level figures. Neither the CDL nor the kit's
 SPICE netlist carries diffusion areas or wiring capacitance, so both chains run
 faster than extracted cells will. The figures must be checked again on the
 extracted cell when the carry benches of the specification exist.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+The same decks run on the netlists that ``signoff extract`` writes for dbfa_1
+and for the kit's fa_1, both with capacitance and without wire resistance::
+
+    make
+    make -C benches/probes -j3 dbfa_carry_extracted dbfa_leak_extracted
+
+The first command draws and extracts dbfa_1, and the probe extracts the kit's
+fa_1 itself. The logs are in build/probes/extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 12 12 10 10 10
+
+   * - corner
+     - dbfa_1 rise (ps)
+     - dbfa_1 fall (ps)
+     - two fa_1 rise (ps)
+     - two fa_1 fall (ps)
+     - ratio rise
+     - ratio fall
+     - worse ratio
+   * - tt_027C_1v80
+     - 132.1
+     - 200.3
+     - 388.1
+     - 757.8
+     - 0.340
+     - 0.264
+     - 0.340
+   * - ss_125C_1v60
+     - 212.5
+     - 307.9
+     - 649.4
+     - 1289.5
+     - 0.327
+     - 0.239
+     - 0.327
+   * - ff_n40C_1v95
+     - 92.3
+     - 141.6
+     - 276.8
+     - 505.2
+     - 0.333
+     - 0.280
+     - 0.333
+
+Extraction slows both chains, the kit's more than dbfa_1, so the worse ratio
+drops slightly at every corner. The carry bench of the specification must
+still judge the row with wire resistance (``parasitics = "rc"``).
 
 Comparison with the kit's Liberty
 ---------------------------------
@@ -283,7 +336,10 @@ states are printed or if a figure is missing.
      - 1.81
 
 The schematic misses the limit of 1.0 at every corner (finding D1 of the design
-review). A deck written apart by the reviewer, with the 32 states as 32 copies
+review). On the extracted cells (``make -C benches/probes -j3
+dbfa_leak_extracted``) the means are 15.3 pA against 9.8 pA at tt (1.57),
+265.1 pA against 110.8 pA at ss (2.39) and 41.8 pA against 23.1 pA at ff
+(1.81), so the layout does not change the finding. A deck written apart by the reviewer, with the 32 states as 32 copies
 of the cells in one operating point, gave the same three ratios to three
 digits. Like the carry figures, these are schematic-level figures, and the row
 is judged on the extracted cells.
