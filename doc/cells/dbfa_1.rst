@@ -366,8 +366,10 @@ met2, which also has two tracks over the shared VPWR rail. The router takes the
 nets in a fixed order and runs a fixed number of rounds, so the layout follows
 from the plan in monopitch/layout/cells/dbfa_1.py alone.
 
-Every pin is li1 over a vertical track. CIN and COUT are on the same track, so
-a met2 wire joins the COUT of one stage to the CIN of the stage above.
+Every pin is li1 over a vertical track, and where the router gave a pin's net
+met1, that met1 is part of the port as well (A0, A1, B0, B1 and CIN). CIN and
+COUT are on the same track, so a met2 wire joins the COUT of one stage to the
+CIN of the stage above.
 
 .. list-table::
    :header-rows: 1

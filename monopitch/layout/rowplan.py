@@ -548,7 +548,7 @@ def terminals(drawing, grid, gate_tracks):
 
 
 def route_cell(drawing, order, gate_tracks, rounds=40):
-    """Route every net of a drawing and draw its metal.
+    """Route every net of a drawing, draw its metal and return that metal by net and layer.
 
     Every round routes each net again with the others' metal in place, clashes costing a penalty that
     grows from round to round, until no two nets clash; a fixed count of rounds keeps the result a
@@ -594,8 +594,7 @@ def route_cell(drawing, order, gate_tracks, rounds=40):
             routed[net] = route_net(grid, net, [chosen[(net, index)] for index in range(len(nets[net]))])
         clashes = grid.violations()
         if not clashes:
-            draw_routes(drawing, grid, nets, routed)
-            return routed
+            return draw_routes(drawing, grid, nets, routed)
         troubled = {net for net, _, _ in clashes}
         for _, layer, box in clashes:
             spot = grid.spot(layer, box)
@@ -627,6 +626,7 @@ def draw_routes(drawing, grid, nets, routed):
     """Draw each net's metal, with gaps and notches under met1.2 and met2.2 within the net filled."""
     canvas = drawing.canvas
     close = MET_SPACE // 2
+    drawn = {}
     for net, (nodes, vias, landings) in routed.items():
         metal = {1: db.Region(), 2: db.Region()}
 
@@ -663,9 +663,12 @@ def draw_routes(drawing, grid, nets, routed):
             metal[1].insert(db.Box(*grid.landing_pad(column, level)))
             if any(group.kinds.get(node) == "pad" for group in nets[net]) and track in PAD_REACH:
                 drawing.pad_reach(row, grid.x(column), track)
+        drawn[net] = {}
         for layer, name in ((1, "met1"), (2, "met2")):
             closed = metal[layer].merged().sized(close).sized(-close)
             canvas.cell.shapes(canvas.layer(name)).insert(closed)
+            drawn[net][layer] = closed
+    return drawn
 
 
 def runs(values):

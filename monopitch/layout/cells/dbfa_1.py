@@ -1,5 +1,7 @@
 """Dual-bit full adder with embedded carry look-ahead."""
 
+import klayout.db as db
+
 from monopitch.layout import rowplan as rp
 from monopitch.layout import template as tp
 from monopitch.layout.cell import Canvas
@@ -130,13 +132,29 @@ PINS = [
 BANDS = {"pad": rp.PAD_LI, "n": rp.N_LI, "p": rp.P_LI}
 
 
-def pins(canvas, rows_by_name):
+def pins(canvas, rows_by_name, metal):
     for row_name, net, feature, track, band in PINS:
         row = rows_by_name[row_name]
         low, high = BANDS[band]
         y0, y1 = sorted((row.y(low), row.y(high)))
         canvas.rect("li1", min(feature, track) - rp.HALF_LI, y0, max(feature, track) + rp.HALF_LI, y1)
         canvas.pin(net, "li1", track - rp.HALF_LI, y0, track + rp.HALF_LI, y1)
+        met1_port(canvas, net, metal.get(net, {}).get(1))
+
+
+def met1_port(canvas, net, region):
+    """Make the net's met1 part of its port, labelled where a vertical track crosses a wire of it."""
+    if region is None or region.is_empty():
+        return
+    canvas.cell.shapes(canvas.layer("met1.pin")).insert(region)
+    for polygon in region.each():
+        box = polygon.bbox()
+        for track in range(box.left // tp.SITE_WIDTH, box.right // tp.SITE_WIDTH + 1):
+            x = tp.vertical_track(track)
+            y = box.center().y
+            if polygon.inside(db.Point(x, y)):
+                canvas.label(net, "met1.label", x, y)
+                return
 
 
 def draw():
@@ -146,6 +164,6 @@ def draw():
     lower, upper = rows()
     drawing = rp.Drawing(canvas, [lower, upper])
     drawing.devices()
-    rp.route_cell(drawing, ORDER, GATE_TRACKS)
-    pins(canvas, {lower.name: lower, upper.name: upper})
+    metal = rp.route_cell(drawing, ORDER, GATE_TRACKS)
+    pins(canvas, {lower.name: lower, upper.name: upper}, metal)
     return canvas
