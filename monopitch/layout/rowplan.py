@@ -128,7 +128,7 @@ class Features:
 class Drawing:
     """Devices, pads and li1 of every row of one cell, and the features they leave for routing."""
 
-    def __init__(self, canvas, rows, outside=()):
+    def __init__(self, canvas, rows):
         self.canvas = canvas
         self.rows = rows
         self.features = Features()
@@ -140,8 +140,6 @@ class Drawing:
             for net in row.gates:
                 if net:
                     count[net] = count.get(net, 0) + 1
-        for net in outside:
-            count[net] = count.get(net, 0) + 1
         self.count = count
         self.fixed = []
 
