@@ -93,7 +93,12 @@ class Row:
         return self.base + (tp.ROW_HEIGHT - value if self.flipped else value)
 
     def gate_x(self, slot):
-        return self.start + PITCH * slot + sum(space for before, space in self.extra.items() if before <= slot)
+        return slot_x(self.start, slot, self.extra)
+
+
+def slot_x(start, slot, extra=None):
+    """Gate centre of a slot, with the extra space given before any slots up to it."""
+    return start + PITCH * slot + sum(space for before, space in (extra or {}).items() if before <= slot)
 
 
 class Features:

@@ -18,12 +18,12 @@ CROSS = rp.CROSS
 LOWER_EXTRA = {18: 120}
 
 
-def x(slot, extra=None):
-    return START + rp.PITCH * slot + sum(space for before, space in (extra or {}).items() if before <= slot)
+def x(slot):
+    return rp.slot_x(START, slot)
 
 
 def lower_x(slot):
-    return x(slot, LOWER_EXTRA)
+    return rp.slot_x(START, slot, LOWER_EXTRA)
 
 
 # bit 0 row: operand gates, bit-0 carry and sum, carry-in inverter and the carry AOI21
