@@ -111,3 +111,69 @@ def test_strip_without_enough_gates_is_refused():
     with pytest.raises(rp.PlanError, match="no gate for every finger") as error:
         drawing.devices()
     report(f"two fingers over one gate: {error.value}")
+
+
+# one-sided gates
+def one_sided_row(sides, n_nodes=("VGND", "X", "Y")):
+    gates = ["A", "B", "C"]
+    strips = [rp.Strip("n", 0, list(n_nodes)), rp.Strip("p", 0, ["VPWR", "Z", "Y"])]
+    return rp.Row("row", gates, strips, start=500, sides=sides)
+
+
+def test_strip_runs_past_a_gate_of_the_other_side():
+    canvas = Canvas("plan", sites=6)
+    canvas.row_template()
+    row = one_sided_row({1: "n"})
+    drawing = rp.Drawing(canvas, [row])
+    drawing.devices()
+    p_contacts = [item[2] for item in drawing.features.items if item[4] == "p"]
+    report(f"p strip over slots 0 and 2 past the n-only slot 1: p contacts at {p_contacts}")
+    assert p_contacts == [row.gate_x(2) + rp.STEP]
+
+
+def test_strip_over_a_gate_of_the_other_side_is_refused():
+    canvas = Canvas("plan", sites=6)
+    canvas.row_template()
+    drawing = rp.Drawing(canvas, [one_sided_row({1: "p"}, ("VGND", "X", "W", "Y"))])
+    with pytest.raises(rp.PlanError, match="no gate for every finger") as error:
+        drawing.devices()
+    report(f"n strip of three fingers over a p-only slot: {error.value}")
+
+
+# links
+def test_link_joins_pads_of_one_net():
+    canvas = Canvas("plan", sites=8)
+    canvas.row_template()
+    row = rp.Row("row", ["A", "B", "A"], [], start=500, links=[("A", [rp.slot_x(500, 0), rp.slot_x(500, 2)])])
+    drawing = rp.Drawing(canvas, [row])
+    drawing.devices()
+    roots = {drawing.features.find(index) for index, item in enumerate(drawing.features.items) if item[0] == "A"}
+    report(f"two pads of A linked below the p contacts: {len(roots)} terminal")
+    assert len(roots) == 1
+
+
+def test_link_to_a_pad_of_another_net_is_refused():
+    canvas = Canvas("plan", sites=8)
+    canvas.row_template()
+    row = rp.Row("row", ["A", "B", "A"], [], start=500, links=[("A", [rp.slot_x(500, 0), rp.slot_x(500, 1)])])
+    drawing = rp.Drawing(canvas, [row])
+    with pytest.raises(rp.PlanError, match="no gate pad or crossing of A") as error:
+        drawing.devices()
+    report(f"link of A onto the pad of B: {error.value}")
+
+
+# preferred landings
+@pytest.mark.parametrize("wanted", [0, 2])
+def test_preferred_landing_is_taken(wanted):
+    canvas = Canvas("plan", sites=8)
+    canvas.row_template()
+    xs = [rp.slot_x(500, slot) for slot in range(4)]
+    row = rp.Row("row", ["A", "B", "A", "B"], [], start=500, links=[("A", [xs[0], xs[2]]), ("B", [xs[1], xs[3]])])
+    drawing = rp.Drawing(canvas, [row])
+    drawing.devices()
+    drawing.features.add("A", row, xs[3] + rp.CROSS, (1, 2, 3, 4, 5), "cross")
+    metal = rp.route_cell(drawing, ["A"], {"*": (3,)}, prefer={"A": [xs[wanted]]})
+    box = metal["A"][1].bbox()
+    report(f"A preferred at x = {xs[wanted]}: met1 from {box.left} to {box.right}")
+    assert box.left < xs[wanted] < box.right
+    assert box.left > xs[wanted] - rp.PITCH

@@ -77,6 +77,9 @@ class Row:
 
     jumpers lists groups of x positions joined in li1 below the p contacts, joins lists pairs of
     x positions joined in li1 along the pad row, and lanes lists fixed met1 wires (net, track, xs).
+    sides names the slots whose gate crosses only one diffusion ("n" or "p"); the other side's
+    strip runs past such a slot as plain diffusion. links lists groups of gate pads and crossings of
+    one net, by x, joined in li1 along the band below the p contacts.
     """
     name: str
     gates: list
@@ -88,6 +91,8 @@ class Row:
     joins: list = field(default_factory=list)
     lanes: list = field(default_factory=list)
     extra: dict = field(default_factory=dict)
+    sides: dict = field(default_factory=dict)
+    links: list = field(default_factory=list)
 
     def y(self, value):
         return self.base + (tp.ROW_HEIGHT - value if self.flipped else value)
@@ -183,6 +188,8 @@ class Drawing:
                 self.strip(row, strip)
             for net, xs in row.jumpers:
                 self.jumper(row, net, xs)
+            for net, xs in row.links:
+                self.link(row, net, xs)
             for x0, x1 in row.joins:
                 self.rect(row, "li1", min(x0, x1) - HALF_LI, PAD_LI[0], max(x0, x1) + HALF_LI, PAD_LI[1])
                 a = self.features.at(row, x0, ("pad", "cross"))
@@ -194,7 +201,8 @@ class Drawing:
                 self.lane(row, net, track, xs)
 
     def strip(self, row, strip):
-        slots = [slot for slot in range(strip.first, len(row.gates)) if row.gates[slot]][:len(strip.nodes) - 1]
+        slots = [slot for slot in range(strip.first, len(row.gates))
+                 if row.gates[slot] and row.sides.get(slot, strip.kind) == strip.kind][:len(strip.nodes) - 1]
         if len(slots) != len(strip.nodes) - 1 or slots[0] != strip.first:
             raise PlanError(f"{row.name}: strip at slot {strip.first} has no gate for every finger")
         gates = [row.gate_x(slot) for slot in slots]
@@ -271,6 +279,21 @@ class Drawing:
             if self.features.items[hits[0]][4] == "p":
                 self.rect(row, "li1", x - HALF_LI, low, x + HALF_LI, P_LI[1])
         self.rect(row, "li1", min(xs) - HALF_LI, low, max(xs) + HALF_LI, high)
+        for index in found[1:]:
+            self.features.union(found[0], index)
+
+    def link(self, row, net, xs):
+        """Join gate pads and crossings of one net in li1 along the band below the p contacts."""
+        found = []
+        for x in xs:
+            hits = [index for index in self.features.at(row, x, ("pad", "cross"))
+                    if self.features.items[index][0] == net]
+            if not hits:
+                raise PlanError(f"{row.name}: link point x = {x} is on no gate pad or crossing of {net}")
+            found.append(hits[0])
+            if self.features.items[hits[0]][4] == "pad":
+                self.rect(row, "li1", x - HALF_LI, PAD_LI[0], x + HALF_LI, JUMPER_LI[1])
+        self.rect(row, "li1", min(xs) - HALF_LI, JUMPER_LI[0], max(xs) + HALF_LI, JUMPER_LI[1])
         for index in found[1:]:
             self.features.union(found[0], index)
 
@@ -550,13 +573,14 @@ def terminals(drawing, grid, gate_tracks):
     return found
 
 
-def route_cell(drawing, order, gate_tracks, rounds=40):
+def route_cell(drawing, order, gate_tracks, rounds=40, prefer=None):
     """Route every net of a drawing, draw its metal and return that metal by net and layer.
 
     Every round routes each net again with the others' metal in place, clashes costing a penalty that
     grows from round to round, until no two nets clash; a fixed count of rounds keeps the result a
-    function of the plan alone.
+    function of the plan alone. prefer gives, by net, x positions whose landings are tried first.
     """
+    prefer = prefer or {}
     canvas = drawing.canvas
     origin = drawing.rows[0].start % FINE
     grid = Grid(drawing.rows, origin, (canvas.width - origin) // FINE + 1, canvas.width)
@@ -575,7 +599,10 @@ def route_cell(drawing, order, gate_tracks, rounds=40):
                 if any(group.kinds.get(node) == "lane" for node in group):
                     chosen[(net, index)] = [node for node in group if group.kinds.get(node) == "lane"]
                     continue
-                node = next((node for node in group
+                wanted = prefer.get(net, [])
+                ranked = sorted(group, key=lambda node: wanted.index(grid.x(node[0])) if grid.x(node[0]) in wanted
+                                else len(wanted))
+                node = next((node for node in ranked
                              if grid.clear(1, grid.landing_pad(node[0], node[1]), net)), None)
                 if node is None:
                     raise PlanError(f"{net}: no free landing among {group}")
@@ -683,3 +710,36 @@ def runs(values):
         else:
             found.append([value, value])
     return [tuple(item) for item in found]
+
+
+# pins
+BANDS = {"pad": PAD_LI, "n": N_LI, "p": P_LI, "jumper": JUMPER_LI, "cross": (N_LI[0], P_LI[1])}
+
+
+def draw_pins(canvas, rows_by_name, metal, pins):
+    """Widen each pin's feature in li1 over its vertical track and make the net's met1 part of its port.
+
+    pins lists (row name, net, feature x, track x, band), band naming the li1 band of the feature.
+    """
+    for row_name, net, feature, track, band in pins:
+        row = rows_by_name[row_name]
+        low, high = BANDS[band]
+        y0, y1 = sorted((row.y(low), row.y(high)))
+        canvas.rect("li1", min(feature, track) - HALF_LI, y0, max(feature, track) + HALF_LI, y1)
+        canvas.pin(net, "li1", track - HALF_LI, y0, track + HALF_LI, y1)
+        met1_port(canvas, net, metal.get(net, {}).get(1))
+
+
+def met1_port(canvas, net, region):
+    """Make the net's met1 part of its port, labelled where a vertical track crosses a wire of it."""
+    if region is None or region.is_empty():
+        return
+    canvas.cell.shapes(canvas.layer("met1.pin")).insert(region)
+    for polygon in region.each():
+        box = polygon.bbox()
+        for track in range(box.left // tp.SITE_WIDTH, box.right // tp.SITE_WIDTH + 1):
+            x = tp.vertical_track(track)
+            y = box.center().y
+            if polygon.inside(db.Point(x, y)):
+                canvas.label(net, "met1.label", x, y)
+                return

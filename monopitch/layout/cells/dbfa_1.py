@@ -1,7 +1,5 @@
 """Dual-bit full adder with embedded carry look-ahead."""
 
-import klayout.db as db
-
 from monopitch.layout import rowplan as rp
 from monopitch.layout import template as tp
 from monopitch.layout.cell import Canvas
@@ -129,34 +127,6 @@ PINS = [
     ("bit1", "COUT", x(16) + STEP, tp.vertical_track(19), "n"),
     ("bit1", "SUM1", x(13) + STEP, tp.vertical_track(15), "p"),
 ]
-BANDS = {"pad": rp.PAD_LI, "n": rp.N_LI, "p": rp.P_LI}
-
-
-def pins(canvas, rows_by_name, metal):
-    for row_name, net, feature, track, band in PINS:
-        row = rows_by_name[row_name]
-        low, high = BANDS[band]
-        y0, y1 = sorted((row.y(low), row.y(high)))
-        canvas.rect("li1", min(feature, track) - rp.HALF_LI, y0, max(feature, track) + rp.HALF_LI, y1)
-        canvas.pin(net, "li1", track - rp.HALF_LI, y0, track + rp.HALF_LI, y1)
-        met1_port(canvas, net, metal.get(net, {}).get(1))
-
-
-def met1_port(canvas, net, region):
-    """Make the net's met1 part of its port, labelled where a vertical track crosses a wire of it."""
-    if region is None or region.is_empty():
-        return
-    canvas.cell.shapes(canvas.layer("met1.pin")).insert(region)
-    for polygon in region.each():
-        box = polygon.bbox()
-        for track in range(box.left // tp.SITE_WIDTH, box.right // tp.SITE_WIDTH + 1):
-            x = tp.vertical_track(track)
-            y = box.center().y
-            if polygon.inside(db.Point(x, y)):
-                canvas.label(net, "met1.label", x, y)
-                return
-
-
 def draw():
     canvas = Canvas("dbfa_1", sites=SITES, rows=2)
     canvas.row_template(row=0)
@@ -165,5 +135,5 @@ def draw():
     drawing = rp.Drawing(canvas, [lower, upper])
     drawing.devices()
     metal = rp.route_cell(drawing, ORDER, GATE_TRACKS)
-    pins(canvas, {lower.name: lower, upper.name: upper}, metal)
+    rp.draw_pins(canvas, {lower.name: lower, upper.name: upper}, metal, PINS)
     return canvas
