@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := tap fa_1 dbfa_1
+CELLS := tap fa_1 dbfa_1 dlxtp_1 dlxtn_1 icg_1
 CONFIG := signoff/monopitch.toml
 
 .PHONY: all venv views extract test unit signoff update-views clean

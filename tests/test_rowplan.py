@@ -157,7 +157,7 @@ def test_link_to_a_pad_of_another_net_is_refused():
     canvas.row_template()
     row = rp.Row("row", ["A", "B", "A"], [], start=500, links=[("A", [rp.slot_x(500, 0), rp.slot_x(500, 1)])])
     drawing = rp.Drawing(canvas, [row])
-    with pytest.raises(rp.PlanError, match="no gate pad or crossing of A") as error:
+    with pytest.raises(rp.PlanError, match="no gate pad, p contact or crossing of A") as error:
         drawing.devices()
     report(f"link of A onto the pad of B: {error.value}")
 

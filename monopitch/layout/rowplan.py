@@ -78,8 +78,8 @@ class Row:
     jumpers lists groups of x positions joined in li1 below the p contacts, joins lists pairs of
     x positions joined in li1 along the pad row, and lanes lists fixed met1 wires (net, track, xs).
     sides names the slots whose gate crosses only one diffusion ("n" or "p"); the other side's
-    strip runs past such a slot as plain diffusion. links lists groups of gate pads and crossings of
-    one net, by x, joined in li1 along the band below the p contacts.
+    strip runs past such a slot as plain diffusion. links lists groups of gate pads, p contacts and
+    crossings of one net, by x, joined in li1 along the band below the p contacts.
     """
     name: str
     gates: list
@@ -283,16 +283,18 @@ class Drawing:
             self.features.union(found[0], index)
 
     def link(self, row, net, xs):
-        """Join gate pads and crossings of one net in li1 along the band below the p contacts."""
+        """Join gate pads, p contacts and crossings of one net in li1 along the band below the p contacts."""
         found = []
         for x in xs:
-            hits = [index for index in self.features.at(row, x, ("pad", "cross"))
+            hits = [index for index in self.features.at(row, x, ("pad", "p", "cross"))
                     if self.features.items[index][0] == net]
             if not hits:
-                raise PlanError(f"{row.name}: link point x = {x} is on no gate pad or crossing of {net}")
+                raise PlanError(f"{row.name}: link point x = {x} is on no gate pad, p contact or crossing of {net}")
             found.append(hits[0])
             if self.features.items[hits[0]][4] == "pad":
                 self.rect(row, "li1", x - HALF_LI, PAD_LI[0], x + HALF_LI, JUMPER_LI[1])
+            elif self.features.items[hits[0]][4] == "p":
+                self.rect(row, "li1", x - HALF_LI, JUMPER_LI[0], x + HALF_LI, P_LI[1])
         self.rect(row, "li1", min(xs) - HALF_LI, JUMPER_LI[0], max(xs) + HALF_LI, JUMPER_LI[1])
         for index in found[1:]:
             self.features.union(found[0], index)

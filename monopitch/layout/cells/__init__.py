@@ -2,7 +2,7 @@
 
 import importlib
 
-CELLS = ("tap", "fa_1", "dbfa_1")
+CELLS = ("tap", "fa_1", "dbfa_1", "dlxtp_1", "dlxtn_1", "icg_1")
 
 
 def draw(name):

@@ -1,0 +1,56 @@
+"""Clock gate, GATE latched while CLK is low."""
+
+from monopitch.layout import rowplan as rp
+from monopitch.layout.cell import Canvas
+from monopitch.layout.rowplan import Row, Strip
+
+SITES = 15
+START = 580
+CROSS = rp.CROSS
+
+# strip widths, nm
+LATCH_N, LATCH_P = 420, 420
+OUTPUT_N, OUTPUT_P = 520, 790
+
+
+def x(slot):
+    return rp.slot_x(START, slot)
+
+
+def rows():
+    """Enable latch open while CLK is low, with the clock devices next to s, then the NAND and a two-finger
+    inverter."""
+    gates = ["CLK", "GATE", "CLK", "ckb", "ckb", "CLK", "en", "s", None, "CLK", "en", "nb", "nb"]
+    sides = {2: "p", 3: "n", 4: "p", 5: "n"}
+    strips = [
+        Strip("n", 0, ["ckb", "VGND", "n1", "s", "n2", "VGND", "en"], LATCH_N, cross=("np", "np")),
+        Strip("p", 0, ["ckb", "VPWR", "p1", "s", "p2", "VPWR", "en"], LATCH_P, cross=("np", "np")),
+        Strip("n", 9, ["nb", "n3", "VGND", "GCLK", "VGND"], OUTPUT_N),
+        Strip("p", 9, ["VPWR", "nb", "VPWR", "GCLK", "VPWR"], OUTPUT_P),
+    ]
+    joins = [(x(3), x(4)), (x(11), x(12))]
+    links = [("CLK", [x(2), x(5)]), ("en", [x(6), x(7) + CROSS]), ("nb", [x(9) + rp.STEP, x(11)])]
+    return Row("icg", gates, strips, start=START, joins=joins, sides=sides, links=links)
+
+
+# Route the nets in this order, one under which the negotiation settles within its rounds.
+ORDER = ["s", "ckb", "en", "CLK"]
+GATE_TRACKS = {"*": (3, 2)}
+PREFER = {"ckb": [x(3)], "CLK": [x(5)]}
+
+PINS = [
+    ("icg", "CLK", x(0), x(0) + 110, "pad"),
+    ("icg", "GATE", x(1), x(1) + 90, "pad"),
+    ("icg", "GCLK", x(11) + rp.STEP, x(11) + rp.STEP + 110, "n"),
+]
+
+
+def draw():
+    canvas = Canvas("icg_1", sites=SITES)
+    canvas.row_template()
+    row = rows()
+    drawing = rp.Drawing(canvas, [row])
+    drawing.devices()
+    metal = rp.route_cell(drawing, ORDER, GATE_TRACKS, prefer=PREFER)
+    rp.draw_pins(canvas, {row.name: row}, metal, PINS)
+    return canvas
