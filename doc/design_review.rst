@@ -5,8 +5,9 @@ The plan of the library went through two reviews before its central cells were
 drawn. Every finding below gives the case that failed, the change made to the
 plan and the test or run that shows the change holds. A finding stays open
 until that test or run exists and passes in CI. So far CI builds the template,
-the PCells, the tap cell, fa_1 and dbfa_1, runs the unit tests and the Icarus
-bench, and judges the cells with ``signoff run signoff/monopitch.toml``.
+the PCells, the tap cell, fa_1, dbfa_1, dlxtp_1, dlxtn_1 and icg_1, runs the
+unit tests and the Icarus bench, and judges the cells with ``signoff run
+signoff/monopitch.toml``.
 Where a finding waits for a part that is not built, the status names the part
 and its row in signoff/pending.
 
@@ -575,3 +576,74 @@ CINB. CIN to SUM1 took 407 ps against 421 ps for two kit fa_1 at tt, so the
 sums settle no later than the kit's. The carry stage after extraction, the
 drawn area and the race of the fastest operand-to-SUM path were not checked,
 because dbfa_1 has no layout yet.
+
+Review of the changed plan
+--------------------------
+
+A reviewer who had no part in the second review's changes read the
+requirements and the changed plan and ran schematic-level window decks at
+ss_125C_1v60. The plan's text carries the fixes below. This table gives the
+run or test of the project that covers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 20 16
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Status
+   * - C1
+     - The clock rows decide which arrangement can be placed.
+     - blocker
+     - A double row exists only on an N row with an FS row above it, so one
+       count of clock rows under bit 0 leaves every dbfa_1 of one arrangement
+       on FS and N rows with VPWR on its outer rails.
+     - The number of clock rows under bit 0 is even for sixteen and odd for
+       the hybrid, and the generator refuses a dbfa_1 lower half off an N
+       row.
+     - Not built (``release:block:hybrid``, ``release:block:sixteen``).
+   * - C2
+     - Delay-matching D does not shrink the latch window, and a kit-style D
+       inverter inverts Q in the stated topology.
+     - major
+     - The probe latch read 1.89 and 1.86 of the kit's window, and 1.71 and
+       1.60 with two inverters in front of D.
+     - D passes an input inverter and a clocked inverter, the loop inverter
+       drives the feedback and the output inverter, and the latches are
+       sized against the window and clock-to-Q rows at three corners before
+       they are drawn.
+     - Schematic-level run: ``make -C benches/probes -j6 latch_window
+       latch_write`` on the committed CDL. dlxtp_1 reads at most 0.950 for
+       clock-to-Q and 0.970 for the window. dlxtn_1 reads at most 0.920 and
+       1.000, the window at ss_125C_1v60 without margin
+       (doc/cells/dlxtn_1.rst). ``logic`` passes on both drawn latches in
+       ``signoff run signoff/monopitch.toml``. The window rows on the
+       extracted latches wait for ``release:bench:latch``.
+   * - C3
+     - The CI budget had no margin.
+     - major
+     - The rows added up to exactly 60 minutes.
+     - Rows re-budgeted to 54 minutes, with searches that share transients
+       and stop after a fixed count of steps.
+     - Open until the characteriser runs in CI (``release:view:liberty``).
+       The step times that CI prints cover it.
+   * - C4
+     - fa_1's pins break the li1 pin rule.
+     - minor
+     - A and B are met1-only PORTs, and the first li1 pads of A and CIN lie
+       off the track grid.
+     - Every signal pin holds li1 over a vertical track in its PORT.
+     - Open for fa_1. dlxtp_1, dlxtn_1 and icg_1 have li1 over a track in
+       every signal pin. The LEF writer's refusal of a pin without it waits
+       for the block's issue (``release:block:hybrid``).
+
+The latches follow the arrangement of finding C2 with one clock inverter
+each, where the kit's latches buffer the clock with two. The area goal of
+15.014 um2 leaves room for 13 sites, and the cells fill them. In dlxtn_1 a
+falling D is written through the clocked input nfet, which the clock
+inverter's output turns off one inverter delay after GATE_N rises, and no
+sizing of the four strip widths brought that window under the kit's. A second
+clock inverter would need a fourteenth site, 15.327 um2, over the goal.

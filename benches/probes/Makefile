@@ -1,4 +1,4 @@
-# Probe decks for the second review
+# Probe decks: the second review, dbfa_1, the latches and the clock gate
 
 DECKS := latch_q_feedback latch_split_feedback latch_opening_edge
 LOGS := ../../build/probes
@@ -119,5 +119,88 @@ $(LOGS)/extracted/dbfa_carry_%.log: $(LOGS)/extracted/dbfa_carry_%.sp .spiceinit
 $(LOGS)/extracted/dbfa_leak_%.log: $(LOGS)/extracted/dbfa_leak_%.sp .spiceinit
 	@$(leak_run)
 
+# latch probes, each latch against the kit's latch of the same name
+LATCHES := dlxtp_1 dlxtn_1
+WRITE_CORNERS := ss_125C_1v60 ff_n40C_1v95
+
+# level of the clock pin that makes each latch transparent
+dlxtp_1_open := 1
+dlxtn_1_open := 0
+
+LATCH_WINDOW_FIGURES := supply_v resolution_ps aborted_runs c2q_ratio window_ratio \
+	$(foreach side,own kit,$(side)_c2q_ps $(side)_window_ps \
+		$(foreach edge,rise fall,$(side)_c2q_q_$(edge)_ps $(side)_d_to_q_d_$(edge)_ps \
+			$(side)_setup_d_$(edge)_ps $(side)_hold_d_$(edge)_ps $(side)_window_d_$(edge)_ps \
+			$(side)_stored_50ff_d_$(edge)))
+LATCH_WINDOW_CHECKS := aborted_runs=0 own_stored_50ff_d_rise=1 own_stored_50ff_d_fall=1
+LATCH_WRITE_FIGURES := supply_v finished write_1_ps write_0_ps q_after_write_1_v q_after_write_0_v \
+	written_1 written_0 s_drift_holding_0_mv q_drift_holding_0_mv s_drift_holding_1_mv \
+	q_drift_holding_1_mv held_0 held_1
+LATCH_WRITE_CHECKS := finished=1 written_1=1 written_0=1 held_0=1 held_1=1
+
+.PHONY: latch_window latch_write
+
+latch_window: $(foreach latch,$(LATCHES),$(CORNERS:%=$(LOGS)/latch_window_$(latch)_%.log))
+
+latch_write: $(foreach latch,$(LATCHES),$(WRITE_CORNERS:%=$(LOGS)/latch_write_$(latch)_%.log))
+
+# write the latches' devices as subcircuit calls
+$(LATCHES:%=$(LOGS)/%.cir): $(LOGS)/%.cir: ../../schematics/%.cdl
+	@mkdir -p $(LOGS)
+	sed -e 's/^M/X/' $< > $@
+
+.SECONDARY: $(LATCHES:%=$(LOGS)/%.cir) \
+	$(foreach latch,$(LATCHES),$(CORNERS:%=$(LOGS)/latch_window_$(latch)_%.sp) \
+		$(WRITE_CORNERS:%=$(LOGS)/latch_write_$(latch)_%.sp))
+
+# write one latch's deck at the corner named by the stem
+define latch_deck
+	$(if $($*),,$(error no corner named $*))
+	@mkdir -p $(LOGS)
+	sed -e 's/@process@/$(word 1,$($*))/g' -e 's/@temp@/$(word 2,$($*))/g' \
+		-e 's/@vdd@/$(word 3,$($*))/g' -e 's/@cell@/$(1)/g' -e 's/@open@/$($(1)_open)/g' $< > $@
+endef
+
+$(LOGS)/latch_window_dlxtp_1_%.sp: latch_window.sp
+	$(call latch_deck,dlxtp_1)
+
+$(LOGS)/latch_window_dlxtn_1_%.sp: latch_window.sp
+	$(call latch_deck,dlxtn_1)
+
+$(LOGS)/latch_write_dlxtp_1_%.sp: latch_write.sp
+	$(call latch_deck,dlxtp_1)
+
+$(LOGS)/latch_write_dlxtn_1_%.sp: latch_write.sp
+	$(call latch_deck,dlxtn_1)
+
+# Keep a failed run's output in the .part file. An error, a figure that is
+# missing or not a number, or a failed check (name=value) fails the run.
+define latch_run
+	echo "running $(notdir $<)"
+	start=$$(date +%s); \
+	ngspice -b $< > $@.part 2>&1 || { echo "ngspice failed for $(notdir $<), see $@.part" >&2; exit 1; }; \
+	echo "run_time_s = $$(( $$(date +%s) - start ))" >> $@.part
+	! grep -qi error $@.part || { echo "$(notdir $<): errors in $@.part" >&2; exit 1; }
+	for name in $(1); do \
+		grep -Eq "^$$name = -?[0-9.]+([eE][-+]?[0-9]+)?$$" $@.part || \
+			{ echo "$(notdir $<): no figure $$name in $@.part" >&2; exit 1; }; \
+	done
+	for check in $(2); do \
+		grep -q "^$${check%%=*} = $${check#*=}$$" $@.part || \
+			{ echo "$(notdir $<): $${check%%=*} is not $${check#*=} in $@.part" >&2; exit 1; }; \
+	done
+	mv $@.part $@
+	grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $(notdir $(basename $@)): /'
+endef
+
+$(LOGS)/latch_window_%.log: $(LOGS)/latch_window_%.sp $(LATCHES:%=$(LOGS)/%.cir) .spiceinit
+	@$(call latch_run,$(LATCH_WINDOW_FIGURES),$(LATCH_WINDOW_CHECKS))
+
+$(LOGS)/latch_write_%.log: $(LOGS)/latch_write_%.sp $(LATCHES:%=$(LOGS)/%.cir) .spiceinit
+	@$(call latch_run,$(LATCH_WRITE_FIGURES),$(LATCH_WRITE_CHECKS))
+
 clean:
 	rm -rf $(LOGS)
+
+# icg_1 against the kit's dlclkp_1
+include icg_probe.mk

@@ -11,6 +11,8 @@ its reviews and the template are described in doc/.
 | `make` | sets up `.venv`, draws every cell to GDS, writes its LEF abstract and extracts it with `signoff extract` |
 | `make test` | runs the Icarus bench and the unit tests, then `signoff run signoff/monopitch.toml` |
 | `make icarus` | checks the Verilog views, the DBFA equations and the gate-level netlists on the DBFA truth table with Icarus Verilog |
+| `make -C benches/probes -j6 latch_window latch_write` | compares dlxtp_1 and dlxtn_1 with the kit's latches at schematic level, at three corners |
+| `make -C benches/probes -j2 icg_delay` | compares icg_1 with the kit's dlclkp_1 at schematic level, at three corners |
 
 `make update-views` copies the rebuilt LEF files over the committed ones in lef/ after a layout change.
 
@@ -34,7 +36,7 @@ first release that is not built yet.
 | rtl | the DBFA equations and its 13-cell and 12-cell netlists of sky130_fd_sc_hd cells |
 | tb | Icarus bench with its runner, and the extraction of the DBFA truth table |
 | signoff | sign-off configuration, the locked limits and the open items |
-| benches/probes | ngspice probes of the reviews, and the carry and leakage probes of dbfa_1's schematic |
+| benches/probes | ngspice probes of the reviews, the carry and leakage probes of dbfa_1, and the schematic probes of the latches and the clock gate against the kit's cells |
 | flow | OpenROAD track file |
 | tests | pytest tests, with own inputs in tests/cases, fixtures in tests/fixtures and fault patches in tests/faults |
 | doc | template, design review |
