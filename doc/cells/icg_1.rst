@@ -423,3 +423,7 @@ met2, from the plan in monopitch/layout/cells/icg_1.py.
    * - GCLK
      - 6.21
      - n contact between the output fingers, widened to the track
+
+``signoff run signoff/monopitch.toml`` finds no violation in drc, abutment,
+lvs, lef, original and logic for the cell, and measures 16.422 um2 and
+10.35 fF of wiring. The area is within its goal of 17.517 um2.
