@@ -140,26 +140,26 @@ def test_strip_over_a_gate_of_the_other_side_is_refused():
     report(f"n strip of three fingers over a p-only slot: {error.value}")
 
 
-# links
-def test_link_joins_pads_of_one_net():
+# jumpers onto gate pads
+def test_jumper_joins_pads_of_one_net():
     canvas = Canvas("plan", sites=8)
     canvas.row_template()
-    row = rp.Row("row", ["A", "B", "A"], [], start=500, links=[("A", [rp.slot_x(500, 0), rp.slot_x(500, 2)])])
+    row = rp.Row("row", ["A", "B", "A"], [], start=500, jumpers=[("A", [rp.slot_x(500, 0), rp.slot_x(500, 2)])])
     drawing = rp.Drawing(canvas, [row])
     drawing.devices()
     roots = {drawing.features.find(index) for index, item in enumerate(drawing.features.items) if item[0] == "A"}
-    report(f"two pads of A linked below the p contacts: {len(roots)} terminal")
+    report(f"two pads of A joined below the p contacts: {len(roots)} terminal")
     assert len(roots) == 1
 
 
-def test_link_to_a_pad_of_another_net_is_refused():
+def test_jumper_to_a_pad_of_another_net_is_refused():
     canvas = Canvas("plan", sites=8)
     canvas.row_template()
-    row = rp.Row("row", ["A", "B", "A"], [], start=500, links=[("A", [rp.slot_x(500, 0), rp.slot_x(500, 1)])])
+    row = rp.Row("row", ["A", "B", "A"], [], start=500, jumpers=[("A", [rp.slot_x(500, 0), rp.slot_x(500, 1)])])
     drawing = rp.Drawing(canvas, [row])
-    with pytest.raises(rp.PlanError, match="no gate pad, p contact or crossing of A") as error:
+    with pytest.raises(rp.PlanError, match="on no gate pad, p contact or crossing of A") as error:
         drawing.devices()
-    report(f"link of A onto the pad of B: {error.value}")
+    report(f"jumper of A onto the pad of B: {error.value}")
 
 
 # preferred landings
@@ -168,7 +168,7 @@ def test_preferred_landing_is_taken(wanted):
     canvas = Canvas("plan", sites=8)
     canvas.row_template()
     xs = [rp.slot_x(500, slot) for slot in range(4)]
-    row = rp.Row("row", ["A", "B", "A", "B"], [], start=500, links=[("A", [xs[0], xs[2]]), ("B", [xs[1], xs[3]])])
+    row = rp.Row("row", ["A", "B", "A", "B"], [], start=500, jumpers=[("A", [xs[0], xs[2]]), ("B", [xs[1], xs[3]])])
     drawing = rp.Drawing(canvas, [row])
     drawing.devices()
     drawing.features.add("A", row, xs[3] + rp.CROSS, (1, 2, 3, 4, 5), "cross")

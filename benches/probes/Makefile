@@ -52,32 +52,35 @@ $(LOGS)/dbfa_1.cir: ../../schematics/dbfa_1.cdl
 define corner_deck
 	$(if $($*),,$(error no corner named $*))
 	@mkdir -p $(LOGS)
-	sed -e 's/@process@/$(word 1,$($*))/' -e 's/@temp@/$(word 2,$($*))/' \
-		-e 's/@vdd@/$(word 3,$($*))/' $< > $@
+	sed -e 's/@process@/$(word 1,$($*))/g' -e 's/@temp@/$(word 2,$($*))/g' \
+		-e 's/@vdd@/$(word 3,$($*))/g' -e 's/@cell@/$(1)/g' -e 's/@open@/$($(1)_open)/g' $< > $@
 endef
 
 $(LOGS)/dbfa_carry_%.sp: dbfa_carry.sp
 	$(corner_deck)
 
-# Keep a failed run's output in the .part file. A figure that is missing or
-# not a number, or a chain that does not follow CIN, fails the corner.
-define carry_run
+# Keep a failed run's output in the .part file. An error, a figure that is
+# missing or not a number, or a failed check (name=value) fails the run.
+define probe_run
 	echo "running $(notdir $<)"
 	start=$$(date +%s); \
-	ngspice -b $< > $@.part 2>&1 || { echo "ngspice failed at $*, see $@.part" >&2; exit 1; }; \
+	ngspice -b $< > $@.part 2>&1 || { echo "ngspice failed for $(notdir $<), see $@.part" >&2; exit 1; }; \
 	echo "run_time_s = $$(( $$(date +%s) - start ))" >> $@.part
-	for name in $(CARRY_FIGURES); do \
+	! grep -qi error $@.part || { echo "$(notdir $<): errors in $@.part" >&2; exit 1; }
+	for name in $(1); do \
 		grep -Eq "^$$name = -?[0-9.]+([eE][-+]?[0-9]+)?$$" $@.part || \
-			{ echo "$*: no figure $$name in $@.part" >&2; exit 1; }; \
+			{ echo "$(notdir $<): no figure $$name in $@.part" >&2; exit 1; }; \
 	done
-	grep -q '^dbfa_propagates = 1$$' $@.part && grep -q '^kit_propagates = 1$$' $@.part || \
-		{ echo "$*: a chain does not propagate CIN" >&2; exit 1; }
+	for check in $(2); do \
+		grep -q "^$${check%%=*} = $${check#*=}$$" $@.part || \
+			{ echo "$(notdir $<): $${check%%=*} is not $${check#*=} in $@.part" >&2; exit 1; }; \
+	done
 	mv $@.part $@
-	grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $*: /'
+	grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $(notdir $(basename $@)): /'
 endef
 
 $(LOGS)/dbfa_carry_%.log: $(LOGS)/dbfa_carry_%.sp $(LOGS)/dbfa_1.cir .spiceinit
-	@$(carry_run)
+	@$(call probe_run,$(CARRY_FIGURES),dbfa_propagates=1 kit_propagates=1)
 
 $(LOGS)/dbfa_leak_%.sp: dbfa_leak.sp
 	$(corner_deck)
@@ -114,7 +117,7 @@ $(EXTRACTED)/sky130_fd_sc_hd__fa_1.spice:
 	cd ../.. && signoff extract signoff/monopitch.toml sky130_fd_sc_hd__fa_1
 
 $(LOGS)/extracted/dbfa_carry_%.log: $(LOGS)/extracted/dbfa_carry_%.sp .spiceinit
-	@$(carry_run)
+	@$(call probe_run,$(CARRY_FIGURES),dbfa_propagates=1 kit_propagates=1)
 
 $(LOGS)/extracted/dbfa_leak_%.log: $(LOGS)/extracted/dbfa_leak_%.sp .spiceinit
 	@$(leak_run)
@@ -153,54 +156,45 @@ $(LATCHES:%=$(LOGS)/%.cir): $(LOGS)/%.cir: ../../schematics/%.cdl
 	$(foreach latch,$(LATCHES),$(CORNERS:%=$(LOGS)/latch_window_$(latch)_%.sp) \
 		$(WRITE_CORNERS:%=$(LOGS)/latch_write_$(latch)_%.sp))
 
-# write one latch's deck at the corner named by the stem
-define latch_deck
-	$(if $($*),,$(error no corner named $*))
-	@mkdir -p $(LOGS)
-	sed -e 's/@process@/$(word 1,$($*))/g' -e 's/@temp@/$(word 2,$($*))/g' \
-		-e 's/@vdd@/$(word 3,$($*))/g' -e 's/@cell@/$(1)/g' -e 's/@open@/$($(1)_open)/g' $< > $@
-endef
+
 
 $(LOGS)/latch_window_dlxtp_1_%.sp: latch_window.sp
-	$(call latch_deck,dlxtp_1)
+	$(call corner_deck,dlxtp_1)
 
 $(LOGS)/latch_window_dlxtn_1_%.sp: latch_window.sp
-	$(call latch_deck,dlxtn_1)
+	$(call corner_deck,dlxtn_1)
 
 $(LOGS)/latch_write_dlxtp_1_%.sp: latch_write.sp
-	$(call latch_deck,dlxtp_1)
+	$(call corner_deck,dlxtp_1)
 
 $(LOGS)/latch_write_dlxtn_1_%.sp: latch_write.sp
-	$(call latch_deck,dlxtn_1)
+	$(call corner_deck,dlxtn_1)
 
-# Keep a failed run's output in the .part file. An error, a figure that is
-# missing or not a number, or a failed check (name=value) fails the run.
-define latch_run
-	echo "running $(notdir $<)"
-	start=$$(date +%s); \
-	ngspice -b $< > $@.part 2>&1 || { echo "ngspice failed for $(notdir $<), see $@.part" >&2; exit 1; }; \
-	echo "run_time_s = $$(( $$(date +%s) - start ))" >> $@.part
-	! grep -qi error $@.part || { echo "$(notdir $<): errors in $@.part" >&2; exit 1; }
-	for name in $(1); do \
-		grep -Eq "^$$name = -?[0-9.]+([eE][-+]?[0-9]+)?$$" $@.part || \
-			{ echo "$(notdir $<): no figure $$name in $@.part" >&2; exit 1; }; \
-	done
-	for check in $(2); do \
-		grep -q "^$${check%%=*} = $${check#*=}$$" $@.part || \
-			{ echo "$(notdir $<): $${check%%=*} is not $${check#*=} in $@.part" >&2; exit 1; }; \
-	done
-	mv $@.part $@
-	grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $(notdir $(basename $@)): /'
-endef
+
 
 $(LOGS)/latch_window_%.log: $(LOGS)/latch_window_%.sp $(LATCHES:%=$(LOGS)/%.cir) .spiceinit
-	@$(call latch_run,$(LATCH_WINDOW_FIGURES),$(LATCH_WINDOW_CHECKS))
+	@$(call probe_run,$(LATCH_WINDOW_FIGURES),$(LATCH_WINDOW_CHECKS))
 
 $(LOGS)/latch_write_%.log: $(LOGS)/latch_write_%.sp $(LATCHES:%=$(LOGS)/%.cir) .spiceinit
-	@$(call latch_run,$(LATCH_WRITE_FIGURES),$(LATCH_WRITE_CHECKS))
+	@$(call probe_run,$(LATCH_WRITE_FIGURES),$(LATCH_WRITE_CHECKS))
 
 clean:
 	rm -rf $(LOGS)
 
 # icg_1 against the kit's dlclkp_1
 include icg_probe.mk
+
+# the probes' clock-to-Q and CLK-to-GCLK figures at tt against a deck written apart from them
+TT := tt_027C_1v80
+SECOND_PAIRS := $(foreach latch,dlxtp dlxtn,$(foreach side,own kit,$(foreach edge,rise fall,\
+	$(LOGS)/latch_window_$(latch)_1_$(TT).log:$(side)_c2q_q_$(edge)_ps=$(latch)_$(side)_$(edge)_ps))) \
+	$(foreach side,own kit,$(foreach edge,rise fall,$(LOGS)/icg_delay_$(TT).log:$(side)_$(edge)_ps=icg_$(side)_$(edge)_ps))
+
+.PHONY: second_tt
+
+second_tt: $(LOGS)/second_tt.log $(LOGS)/latch_window_dlxtp_1_$(TT).log $(LOGS)/latch_window_dlxtn_1_$(TT).log \
+		$(LOGS)/icg_delay_$(TT).log
+	PYTHONPATH=../.. python3 -m monopitch.study.second $< $(SECOND_PAIRS)
+
+$(LOGS)/second_tt.log: second_tt.sp $(LATCHES:%=$(LOGS)/%.cir) $(LOGS)/icg_1.cir .spiceinit
+	@$(call probe_run,$(foreach name,dlxtp_own dlxtp_kit dlxtn_own dlxtn_kit icg_own icg_kit,$(name)_rise_ps $(name)_fall_ps))

@@ -21,21 +21,6 @@ $(LOGS)/icg_delay_%.sp: icg_delay.sp
 
 .SECONDARY: $(LOGS)/icg_1.cir $(CORNERS:%=$(LOGS)/icg_delay_%.sp)
 
-# Run each deck here so that ngspice reads .spiceinit, and keep a failed run's
-# output in the .part file. An error, a figure that is missing or not a number,
-# a failed functional check or hold bounds that do not hold fail the corner.
+# run each corner here so that ngspice reads .spiceinit
 $(LOGS)/icg_delay_%.log: $(LOGS)/icg_delay_%.sp $(LOGS)/icg_1.cir .spiceinit
-	@echo "running $(notdir $<)"
-	@start=$$(date +%s); \
-	ngspice -b $< > $@.part 2>&1 || { echo "ngspice failed at $*, see $@.part" >&2; exit 1; }; \
-	echo "run_time_s = $$(( $$(date +%s) - start ))" >> $@.part
-	@! grep -qi error $@.part || { echo "$*: errors in $@.part" >&2; exit 1; }
-	@for name in $(ICG_FIGURES); do \
-		grep -Eq "^$$name = -?[0-9.]+([eE][-+]?[0-9]+)?$$" $@.part || \
-			{ echo "$*: no figure $$name in $@.part" >&2; exit 1; }; \
-	done
-	@for name in own_functional kit_functional hold_bounds_ok; do \
-		grep -q "^$$name = 1$$" $@.part || { echo "$*: $$name is not 1 in $@.part" >&2; exit 1; }; \
-	done
-	@mv $@.part $@
-	@grep -E '^[a-z0-9_]+ = ' $@ | sed 's/^/  $*: /'
+	@$(call probe_run,$(ICG_FIGURES),own_functional=1 kit_functional=1 hold_bounds_ok=1)

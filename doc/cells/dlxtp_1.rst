@@ -195,6 +195,12 @@ Results
      - 133.2
      - 0.923
 
+The clock-to-Q figures at tt_027C_1v80 are held against a second deck,
+benches/probes/second_tt.sp, written apart from the probe with its own stimulus
+and measures. ``make -C benches/probes second_tt`` runs it and fails if any of
+the own and kit delays of either edge differs from the probe's by more than
+1 %. The windows, setup and hold have no second method yet.
+
 .. list-table:: Setup, hold and window (ps)
    :header-rows: 1
    :widths: 16 8 10 10 10 10 10 10 8

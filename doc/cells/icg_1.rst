@@ -170,6 +170,12 @@ GCLK is the worse edge of icg_1 at ff. Note that these are schematic-level
 figures. Neither the CDL nor the kit's SPICE netlist carries diffusion areas or
 wiring capacitance, so the ratio must be checked again on the extracted cell.
 
+The CLK-to-GCLK figures at tt_027C_1v80 are held against a second deck,
+benches/probes/second_tt.sp, written apart from the probe with its own stimulus
+and measures. ``make -C benches/probes second_tt`` runs it and fails if any of
+the own and kit delays of either edge differs from the probe's by more than
+1 %. The holds and the function check have no second method yet.
+
 Function
 ~~~~~~~~
 

@@ -75,11 +75,11 @@ class Strip:
 class Row:
     """One row in its own N orientation: gate nets by grid slot (None for an empty slot) and strips.
 
-    jumpers lists groups of x positions joined in li1 below the p contacts, joins lists pairs of
-    x positions joined in li1 along the pad row, and lanes lists fixed met1 wires (net, track, xs).
+    jumpers lists groups of x positions (gate pads, p contacts and crossings of one net) joined in li1
+    along the band below the p contacts, joins lists pairs of x positions joined in li1 along the pad
+    row, and lanes lists fixed met1 wires (net, track, xs).
     sides names the slots whose gate crosses only one diffusion ("n" or "p"); the other side's
-    strip runs past such a slot as plain diffusion. links lists groups of gate pads, p contacts and
-    crossings of one net, by x, joined in li1 along the band below the p contacts.
+    strip runs past such a slot as plain diffusion.
     """
     name: str
     gates: list
@@ -92,7 +92,6 @@ class Row:
     lanes: list = field(default_factory=list)
     extra: dict = field(default_factory=dict)
     sides: dict = field(default_factory=dict)
-    links: list = field(default_factory=list)
 
     def y(self, value):
         return self.base + (tp.ROW_HEIGHT - value if self.flipped else value)
@@ -188,8 +187,6 @@ class Drawing:
                 self.strip(row, strip)
             for net, xs in row.jumpers:
                 self.jumper(row, net, xs)
-            for net, xs in row.links:
-                self.link(row, net, xs)
             for x0, x1 in row.joins:
                 self.rect(row, "li1", min(x0, x1) - HALF_LI, PAD_LI[0], max(x0, x1) + HALF_LI, PAD_LI[1])
                 a = self.features.at(row, x0, ("pad", "cross"))
@@ -267,35 +264,21 @@ class Drawing:
         self.features.add(net, row, x, tracks, "cross")
 
     def jumper(self, row, net, xs):
-        """Join p contacts and crossings of one net in li1 below the p contact band."""
-        low, high = JUMPER_LI
-        found = []
-        for x in xs:
-            hits = [index for index in self.features.at(row, x, ("p", "cross"))
-                    if self.features.items[index][0] == net]
-            if not hits:
-                raise PlanError(f"{row.name}: jumper point x = {x} is on no p contact or crossing")
-            found.append(hits[0])
-            if self.features.items[hits[0]][4] == "p":
-                self.rect(row, "li1", x - HALF_LI, low, x + HALF_LI, P_LI[1])
-        self.rect(row, "li1", min(xs) - HALF_LI, low, max(xs) + HALF_LI, high)
-        for index in found[1:]:
-            self.features.union(found[0], index)
-
-    def link(self, row, net, xs):
         """Join gate pads, p contacts and crossings of one net in li1 along the band below the p contacts."""
+        low, high = JUMPER_LI
         found = []
         for x in xs:
             hits = [index for index in self.features.at(row, x, ("pad", "p", "cross"))
                     if self.features.items[index][0] == net]
             if not hits:
-                raise PlanError(f"{row.name}: link point x = {x} is on no gate pad, p contact or crossing of {net}")
+                raise PlanError(f"{row.name}: jumper point x = {x} is on no gate pad, p contact or crossing of {net}")
             found.append(hits[0])
-            if self.features.items[hits[0]][4] == "pad":
-                self.rect(row, "li1", x - HALF_LI, PAD_LI[0], x + HALF_LI, JUMPER_LI[1])
-            elif self.features.items[hits[0]][4] == "p":
-                self.rect(row, "li1", x - HALF_LI, JUMPER_LI[0], x + HALF_LI, P_LI[1])
-        self.rect(row, "li1", min(xs) - HALF_LI, JUMPER_LI[0], max(xs) + HALF_LI, JUMPER_LI[1])
+            kind = self.features.items[hits[0]][4]
+            if kind == "p":
+                self.rect(row, "li1", x - HALF_LI, low, x + HALF_LI, P_LI[1])
+            elif kind == "pad":
+                self.rect(row, "li1", x - HALF_LI, PAD_LI[0], x + HALF_LI, high)
+        self.rect(row, "li1", min(xs) - HALF_LI, low, max(xs) + HALF_LI, high)
         for index in found[1:]:
             self.features.union(found[0], index)
 

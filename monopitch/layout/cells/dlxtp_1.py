@@ -8,7 +8,6 @@ from monopitch.layout.rowplan import Row, Strip
 
 SITES = 13
 START = 590
-STEP = rp.STEP
 CROSS = rp.CROSS
 GATE_TRACKS = {"*": (3, 2)}
 
@@ -39,34 +38,45 @@ class Latch:
         return self.open_low if self.pin == self.open_high else self.open_high
 
 
-def rows(latch):
-    """The latch row.
+def clocked_stage(start, first, data, high, low, loop, last, widths):
+    """Slots 0 to 7 of a static latch that starts at start: gates, one-sided slots, strips, joins and jumpers.
 
-    The clocked inverters put their clock devices next to the storage node s. The clock device of each
-    side has its own one-sided slot, because a clocked inverter takes opposite clock nets on its n and
-    p sides and the gate contacts cannot be staggered.
+    first and last are (gate, output) of the inverters at slots 0 and 7, data is the gate of the clocked
+    input inverter and high and low are the clock nets high and low while the latch is open. The clocked
+    inverters put their clock devices next to the storage node s, and the loop node drives the feedback.
+    The clock device of each side has its own one-sided slot, because a clocked inverter takes opposite
+    clock nets on its n and p sides and the gate contacts cannot be staggered.
     """
-    high, low, local = latch.open_high, latch.open_low, latch.local
+    (first_gate, first_out), (last_gate, last_out) = first, last
+    gates = [first_gate, data, low, high, high, low, loop, last_gate]
     sides = {2: "p", 3: "n", 4: "p", 5: "n"}
-    joins = [(x(3), x(4))]
-    links = [(low, [x(2), x(5)])]
-    if latch.loop_in_main:
-        gates = ["D", "db", low, high, high, low, "l", "s", None, latch.pin, "l"]
-        ends = ("l", [local, "Q"])
-        links.append(("l", [x(6), x(7) + CROSS]))
-    else:
-        gates = ["D", "db", low, high, high, low, "l", "l", None, "s", latch.pin]
-        ends = ("Q", ["l", local])
-        joins.append((x(6), x(7)))
-    main_n, main_p = latch.main
-    short_n, short_p = latch.short
     strips = [
-        Strip("n", 0, ["db", "VGND", "n1", "s", "n2", "VGND", ends[0]], main_n, cross=("np", "np")),
-        Strip("p", 0, ["db", "VPWR", "p1", "s", "p2", "VPWR", ends[0]], main_p, cross=("np", "np")),
-        Strip("n", 9, [ends[1][0], "VGND", ends[1][1]], short_n, cross=("", "np")),
-        Strip("p", 9, [ends[1][0], "VPWR", ends[1][1]], short_p, cross=("", "np")),
+        Strip("n", 0, [first_out, "VGND", "n1", "s", "n2", "VGND", last_out], widths[0], cross=("np", "np")),
+        Strip("p", 0, [first_out, "VPWR", "p1", "s", "p2", "VPWR", last_out], widths[1], cross=("np", "np")),
     ]
-    return Row("latch", gates, strips, start=START, joins=joins, sides=sides, links=links)
+    slots = [rp.slot_x(start, slot) for slot in range(6)]
+    return gates, sides, strips, [(slots[3], slots[4])], [(low, [slots[2], slots[5]])]
+
+
+def rows(latch):
+    """The latch row: the clocked stage, then a strip of the clock inverter and the loop or output inverter."""
+    last = ("s", "l") if latch.loop_in_main else ("l", "Q")
+    gates, sides, strips, joins, jumpers = clocked_stage(START, ("D", "db"), "db", latch.open_high, latch.open_low,
+                                                         "l", last, latch.main)
+    if latch.loop_in_main:
+        gates += [None, latch.pin, "l"]
+        ends = [latch.local, "Q"]
+        jumpers.append(("l", [x(6), x(7) + CROSS]))
+    else:
+        gates += [None, "s", latch.pin]
+        ends = ["l", latch.local]
+        joins.append((x(6), x(7)))
+    short_n, short_p = latch.short
+    strips += [
+        Strip("n", 9, [ends[0], "VGND", ends[1]], short_n, cross=("", "np")),
+        Strip("p", 9, [ends[0], "VPWR", ends[1]], short_p, cross=("", "np")),
+    ]
+    return Row("latch", gates, strips, start=START, joins=joins, sides=sides, jumpers=jumpers)
 
 
 def prefer(latch):

@@ -2,6 +2,7 @@
 
 from monopitch.layout import rowplan as rp
 from monopitch.layout.cell import Canvas
+from monopitch.layout.cells.dlxtp_1 import clocked_stage
 from monopitch.layout.rowplan import Row, Strip
 
 SITES = 15
@@ -18,19 +19,21 @@ def x(slot):
 
 
 def rows():
-    """Enable latch open while CLK is low, with the clock devices next to s, then the NAND and a two-finger
-    inverter."""
-    gates = ["CLK", "GATE", "CLK", "ckb", "ckb", "CLK", "en", "s", None, "CLK", "en", "nb", "nb"]
-    sides = {2: "p", 3: "n", 4: "p", 5: "n"}
-    strips = [
-        Strip("n", 0, ["ckb", "VGND", "n1", "s", "n2", "VGND", "en"], LATCH_N, cross=("np", "np")),
-        Strip("p", 0, ["ckb", "VPWR", "p1", "s", "p2", "VPWR", "en"], LATCH_P, cross=("np", "np")),
+    """Enable latch open while CLK is low, then the NAND and a two-finger inverter.
+
+    The latch's clock inverter stands in the place of a data latch's input inverter, and GATE drives the
+    clocked input inverter directly, so s holds the inverted GATE and the loop node is the enable en.
+    """
+    gates, sides, strips, joins, jumpers = clocked_stage(START, ("CLK", "ckb"), "GATE", "ckb", "CLK", "en",
+                                                         ("s", "en"), (LATCH_N, LATCH_P))
+    gates += [None, "CLK", "en", "nb", "nb"]
+    strips += [
         Strip("n", 9, ["nb", "n3", "VGND", "GCLK", "VGND"], OUTPUT_N),
         Strip("p", 9, ["VPWR", "nb", "VPWR", "GCLK", "VPWR"], OUTPUT_P),
     ]
-    joins = [(x(3), x(4)), (x(11), x(12))]
-    links = [("CLK", [x(2), x(5)]), ("en", [x(6), x(7) + CROSS]), ("nb", [x(9) + rp.STEP, x(11)])]
-    return Row("icg", gates, strips, start=START, joins=joins, sides=sides, links=links)
+    joins.append((x(11), x(12)))
+    jumpers += [("en", [x(6), x(7) + CROSS]), ("nb", [x(9) + rp.STEP, x(11)])]
+    return Row("icg", gates, strips, start=START, joins=joins, sides=sides, jumpers=jumpers)
 
 
 # Route the nets in this order, one under which the negotiation settles within its rounds.

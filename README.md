@@ -13,6 +13,7 @@ its reviews and the template are described in doc/.
 | `make icarus` | checks the Verilog views, the DBFA equations and the gate-level netlists on the DBFA truth table with Icarus Verilog |
 | `make -C benches/probes -j6 latch_window latch_write` | compares dlxtp_1 and dlxtn_1 with the kit's latches at schematic level, at three corners |
 | `make -C benches/probes -j2 icg_delay` | compares icg_1 with the kit's dlclkp_1 at schematic level, at three corners |
+| `make -C benches/probes second_tt` | checks the probes' clock-to-Q and CLK-to-GCLK delays at tt against a second deck, within 1 % |
 
 `make update-views` copies the rebuilt LEF files over the committed ones in lef/ after a layout change.
 
