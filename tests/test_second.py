@@ -41,28 +41,30 @@ def test_zero_delay_is_refused():
 
 
 # logs
-def test_agreeing_logs_pass(capsys):
-    code = second.main([str(FOLDER / "second.log"), f"{FOLDER / 'probe.log'}:own_rise_ps=own_rise_ps",
-                        f"{FOLDER / 'probe.log'}:own_fall_ps=own_fall_ps"])
+def test_agreeing_logs_pass():
+    code = second.main([str(FOLDER / "second.txt"), f"{FOLDER / 'probe.txt'}:own_rise_ps=own_rise_ps",
+                        f"{FOLDER / 'probe.txt'}:own_fall_ps=own_fall_ps"])
     report(f"logs within 0.5 %: exit {code}")
     assert code == 0
 
 
 BROKEN = [
-    ("figure absent from the probe log", "second.log", "own_mid_ps=own_rise_ps"),
-    ("no second log", "absent.log", "own_rise_ps=own_rise_ps"),
-    ("value that is not a number", "garbled.log", "own_rise_ps=own_rise_ps"),
+    ("figure absent from the probe log", "second.txt", "own_mid_ps=own_rise_ps", "has no figure own_mid_ps"),
+    ("no second log", "absent.txt", "own_rise_ps=own_rise_ps", "no log"),
+    ("value that is not a number", "garbled.txt", "own_rise_ps=own_rise_ps", "own_rise_ps is not a number"),
 ]
 
 
-@pytest.mark.parametrize("case, log, pair", BROKEN, ids=[case for case, _, _ in BROKEN])
-def test_broken_input_fails(case, log, pair):
-    code = second.main([str(FOLDER / log), f"{FOLDER / 'probe.log'}:{pair}"])
-    report(f"{case}: exit {code}")
+@pytest.mark.parametrize("case, log, pair, message", BROKEN, ids=[case for case, _, _, _ in BROKEN])
+def test_broken_input_fails(case, log, pair, message, capsys):
+    code = second.main([str(FOLDER / log), f"{FOLDER / 'probe.txt'}:{pair}"])
+    error = capsys.readouterr().err.strip()
+    report(f"{case}: exit {code}, {error}")
     assert code == 1
+    assert message in error
 
 
 def test_unreadable_pair_fails():
-    code = second.main([str(FOLDER / "second.log"), "own_rise_ps"])
+    code = second.main([str(FOLDER / "second.txt"), "own_rise_ps"])
     report(f"pair without a log: exit {code}")
     assert code == 1
