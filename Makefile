@@ -5,6 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := tap fa_1 dbfa_1 dlxtp_1 dlxtn_1 icg_1
 CONFIG := signoff/monopitch.toml
+KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__dlclkp_1
 
 .PHONY: all venv views extract test unit signoff update-views clean
 
@@ -22,9 +23,9 @@ $(VENV)/installed: pyproject.toml
 views: venv
 	$(PY) -m monopitch.layout.build --gds build/gds --lef build/lef $(CELLS)
 
-# extract every cell with signoff's own extraction
+# extract every cell, and the kit's cells that the spec benches compare, with signoff's own extraction
 extract: views
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 unit: venv
 	$(PY) -m pytest -v tests

@@ -1,0 +1,161 @@
+"""ngspice runs of the spec benches"""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .waves import MeasureError, Wave
+
+ROOT = Path(__file__).resolve().parents[2]
+ERROR = re.compile(r"error|cannot|could not|not found|singular|timestep too small|aborted", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Corner, folder and netlists that signoff hands to a command bench."""
+
+    corner: str
+    vdd: float
+    temp: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls, environment=None):
+        environment = os.environ if environment is None else environment
+        names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+        missing = [name for name in names if not environment.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        try:
+            vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+        except ValueError:
+            raise SimulationError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+        setting = cls(environment["SIGNOFF_CORNER"], vdd, temp, Path(environment["SIGNOFF_DIR"]),
+                      Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]))
+        for path in (setting.header, setting.netlist):
+            if not path.is_file():
+                raise SimulationError(f"no file {path}")
+        setting.folder.mkdir(parents=True, exist_ok=True)
+        return setting
+
+
+def kit_netlist(cell, folder=None):
+    """The netlist that signoff extract wrote for one of the kit's cells."""
+    path = (ROOT / "build" / "extracted" if folder is None else Path(folder)) / f"{cell}.spice"
+    if not path.is_file():
+        raise SimulationError(f"no extracted netlist {path}: run make first")
+    return path
+
+
+def read_table(path):
+    """Columns of a file that wrdata wrote, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"ngspice wrote no {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SimulationError(f"{path.name} holds no data")
+    names, rows = lines[0], lines[1:]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(names):
+            raise SimulationError(f"{path.name} line {number}: {len(row)} values for {len(names)} columns")
+        for name, text in zip(names, row):
+            try:
+                value = float(text)
+            except ValueError:
+                raise SimulationError(f"{path.name} line {number}: {text} is not a number") from None
+            if not math.isfinite(value):
+                raise SimulationError(f"{path.name} line {number}: {name} is {text}")
+            columns[name].append(value)
+    return columns
+
+
+class Ngspice:
+    """One folder of decks that share the corner's header and the cells' netlists."""
+
+    def __init__(self, setting, netlists, step=1e-12):
+        self.setting = setting
+        self.netlists = [Path(path) for path in netlists]
+        self.step = step
+        self.runs = 0
+        self.write_init()
+
+    def write_init(self):
+        # Write the start-up file that ngspice reads from its working folder,
+        # because the kit's models need HSPICE compatibility and a run must use one thread.
+        lines = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+        (self.setting.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def deck(self, name, circuit, analysis, probes):
+        includes = [self.setting.header, *self.netlists]
+        return "\n".join([
+            f"{name}",
+            *(f".include {path}" for path in includes),
+            ".option gmin=1e-15",
+            circuit.strip(),
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            analysis,
+            f"wrdata {name}.dat {' '.join(probes)}",
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def run(self, name, circuit, analysis, probes):
+        folder = self.setting.folder
+        (folder / f"{name}.sp").write_text(self.deck(name, circuit, analysis, probes))
+        (folder / f"{name}.dat").unlink(missing_ok=True)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                env=environment)
+        output = result.stdout + result.stderr
+        (folder / f"{name}.out").write_text(output)
+        self.runs += 1
+        if result.returncode != 0:
+            raise SimulationError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.out")
+        for text in output.splitlines():
+            if ERROR.search(text):
+                raise SimulationError(f"ngspice on {name}: {text.strip()}")
+        return read_table(folder / f"{name}.dat")
+
+    def transient(self, name, circuit, stop, probes):
+        """Waves of the probed vectors over a transient to stop, at most one step apart."""
+        columns = self.run(name, circuit, f"tran {self.step:.6g} {stop:.6g}", probes)
+        time = columns.get("time")
+        if not time:
+            raise SimulationError(f"{name}: no time column")
+        if time[-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"{name}: the run stopped at {time[-1]:.4g} s of {stop:.4g} s")
+        waves = {}
+        for probe in probes:
+            if probe not in columns:
+                raise SimulationError(f"{name}: no column {probe}")
+            try:
+                waves[probe] = Wave(probe, tuple(time), tuple(columns[probe]))
+            except MeasureError as error:
+                raise SimulationError(f"{name}: {error}") from None
+        return waves
+
+    def operating_point(self, name, circuit, probes):
+        """Values of the probed vectors at the operating point."""
+        columns = self.run(name, circuit, "op", probes)
+        values = {}
+        for probe in probes:
+            column = columns.get(probe)
+            if not column or len(column) != 1:
+                raise SimulationError(f"{name}: no single value of {probe}")
+            values[probe] = column[0]
+        return values
