@@ -38,6 +38,11 @@ test: extract
 	$(PY) -m pytest -v tests
 	signoff run $(CONFIG)
 
+# write doc/spec.rst from the spec check of the last full signoff run
+.PHONY: spec-report
+spec-report: venv
+	$(PY) -m monopitch.study.report build/signoff/monopitch/spec
+
 .PHONY: icarus
 
 # check the adder logic views on the DBFA truth table with Icarus

@@ -18,14 +18,14 @@ MPfc s ckb p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * loop inverter
 MNl en s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MPl en s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* NAND of CLK and en, CLK next to the output
+* NAND of CLK and en, CLK next to the output, with two CLK pfet fingers
 MNac nb CLK n3 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 MNae n3 en VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-MPac nb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+MPac1 nb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+MPac2 nb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 MPae nb en VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
-* output inverter, two fingers
+* output inverter, one nfet finger and two pfet fingers
 MNo1 GCLK nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-MNo2 GCLK nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 MPo1 GCLK nb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 MPo2 GCLK nb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 .ENDS icg_1

@@ -48,6 +48,45 @@ class Setting:
         return setting
 
 
+CORNERS = {
+    "tt_027C_1v80": ("tt", 1.80, 27),
+    "ss_125C_1v60": ("ss", 1.60, 125),
+    "ff_n40C_1v95": ("ff", 1.95, -40),
+}
+
+
+def header(corner):
+    """Model lines of a corner for runs outside signoff, the same files that signoff includes."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner}")
+    process, vdd, temp = CORNERS[corner]
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    files = [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice"]
+    for name in files:
+        if not (root / name).is_file():
+            raise SimulationError(f"no model file {root / name}")
+    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+    return "\n".join([f"* {corner}", *(f".param {switch}" for switch in switches),
+                      *(f".include {root / name}" for name in files), ".option seed=1", f".temp {temp}",
+                      f".param vdd={vdd}", ""])
+
+
+def local_setting(corner, folder, netlist):
+    """A setting for a run outside signoff, with the corner's header written into the folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner))
+    _, vdd, temp = CORNERS[corner]
+    return Setting.from_environment({
+        "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp), "SIGNOFF_DIR": str(folder),
+        "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(netlist)})
+
+
 def kit_netlist(cell, folder=None):
     """The netlist that signoff extract wrote for one of the kit's cells."""
     path = (ROOT / "build" / "extracted" if folder is None else Path(folder)) / f"{cell}.spice"
@@ -83,8 +122,9 @@ def read_table(path):
 class Ngspice:
     """One folder of decks that share the corner's header and the cells' netlists."""
 
-    def __init__(self, setting, netlists, step=1e-12):
+    def __init__(self, setting, netlists, step=1e-12, gmin=1e-15):
         self.setting = setting
+        self.gmin = gmin
         self.netlists = [Path(path) for path in netlists]
         self.step = step
         self.runs = 0
@@ -101,7 +141,9 @@ class Ngspice:
         return "\n".join([
             f"{name}",
             *(f".include {path}" for path in includes),
-            ".option gmin=1e-15",
+            f".option gmin={self.gmin:.3g}",
+            # solve with KLU, about three times faster than Sparse on many instances
+            ".option klu",
             circuit.strip(),
             ".control",
             "set wr_singlescale",

@@ -5,7 +5,7 @@ from monopitch.layout.cell import Canvas
 from monopitch.layout.cells.dlxtp_1 import clocked_stage
 from monopitch.layout.rowplan import Row, Strip
 
-SITES = 15
+SITES = 16
 START = 580
 CROSS = rp.CROSS
 
@@ -19,20 +19,25 @@ def x(slot):
 
 
 def rows():
-    """Enable latch open while CLK is low, then the NAND and a two-finger inverter.
+    """Enable latch open while CLK is low, then the NAND and the output inverter.
+
+    The NAND's CLK pfet has two fingers, which quickens the falling GCLK edge, and the output inverter
+    has one nfet finger and two pfet fingers, which keeps the load on nb low for the rising edge.
 
     The latch's clock inverter stands in the place of a data latch's input inverter, and GATE drives the
     clocked input inverter directly, so s holds the inverted GATE and the loop node is the enable en.
     """
     gates, sides, strips, joins, jumpers = clocked_stage(START, ("CLK", "ckb"), "GATE", "ckb", "CLK", "en",
                                                          ("s", "en"), (LATCH_N, LATCH_P))
-    gates += [None, "CLK", "en", "nb", "nb"]
+    gates += [None, "CLK", "CLK", "en", "nb", "nb"]
+    sides[10] = "p"
+    sides[13] = "p"
     strips += [
-        Strip("n", 9, ["nb", "n3", "VGND", "GCLK", "VGND"], OUTPUT_N),
-        Strip("p", 9, ["VPWR", "nb", "VPWR", "GCLK", "VPWR"], OUTPUT_P),
+        Strip("n", 9, ["nb", "n3", "VGND", "GCLK"], OUTPUT_N),
+        Strip("p", 9, ["nb", "VPWR", "nb", "VPWR", "GCLK", "VPWR"], OUTPUT_P),
     ]
-    joins.append((x(11), x(12)))
-    jumpers += [("en", [x(6), x(7) + CROSS]), ("nb", [x(9) + rp.STEP, x(11)])]
+    joins.append((x(12), x(13)))
+    jumpers += [("en", [x(6), x(7) + CROSS]), ("nb", [x(10) + rp.STEP, x(12)])]
     return Row("icg", gates, strips, start=START, joins=joins, sides=sides, jumpers=jumpers)
 
 
@@ -44,7 +49,7 @@ PREFER = {"ckb": [x(3)], "CLK": [x(5)]}
 PINS = [
     ("icg", "CLK", x(0), x(0) + 110, "pad"),
     ("icg", "GATE", x(1), x(1) + 90, "pad"),
-    ("icg", "GCLK", x(11) + rp.STEP, x(11) + rp.STEP + 110, "n"),
+    ("icg", "GCLK", x(12) + rp.STEP, x(12) + rp.STEP + 90, "n"),
 ]
 
 

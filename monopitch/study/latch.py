@@ -1,0 +1,265 @@
+"""Latch spec bench"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+from .figures import Report, ratio, worse
+from .search import bisect_together, resolution
+from .spice import Ngspice, Setting, SimulationError, kit_netlist
+from .waves import MeasureError, crossing, delay, settled
+
+# clock timing of every transient: open, shut, open again, close
+SHUT = 0.2e-9
+OPEN = 1.2e-9
+CLOSE = 3.2e-9
+STOP = 5.5e-9
+LONG = 12e-9
+RAMP = 100e-12
+
+# D arrival of the reference D-to-Q run, before the closing edge
+REFERENCE = 1.6e-9
+
+# search bounds and steps, about the closing edge
+BOUND = 1.024e-9
+STEPS = 14
+
+# settling of the old value before the hold check starts
+HOLD_FROM = 1.6e-9
+
+LOAD = 5e-15
+# largest load of the planned Liberty table, doc/characterisation.rst
+MAX_LOAD = 160e-15
+
+EDGES = ("rise", "fall")
+
+
+@dataclass(frozen=True)
+class Latch:
+    """One latch under test, own or kit, with its pin order."""
+
+    side: str
+    cell: str
+    order: tuple
+    open_level: int
+
+    def instance(self, name, data, clock, output):
+        pins = {"D": data, "GATE": clock, "GATE_N": clock, "Q": output,
+                "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+        return f"x{name} {' '.join(pins[pin] for pin in self.order)} {self.cell}"
+
+
+OWN_ORDER = ("D", "{clock}", "Q", "VGND", "VNB", "VPB", "VPWR")
+KIT_ORDER = ("D", "{clock}", "VGND", "VNB", "VPB", "VPWR", "Q")
+CELLS = {"dlxtp_1": ("GATE", 1), "dlxtn_1": ("GATE_N", 0)}
+
+
+def latches(cell):
+    if cell not in CELLS:
+        raise SimulationError(f"unknown latch {cell}")
+    clock, open_level = CELLS[cell]
+    own = tuple(pin.format(clock=clock) for pin in OWN_ORDER)
+    kit = tuple(pin.format(clock=clock) for pin in KIT_ORDER)
+    return Latch("own", cell, own, open_level), Latch("kit", f"sky130_fd_sc_hd__{cell}", kit, open_level)
+
+
+def clock_source(open_level):
+    """Clock open at the start, shut at SHUT, open at OPEN and closed at CLOSE."""
+    on, off = ("{vdd}", "0") if open_level else ("0", "{vdd}")
+    points = [(0, on)]
+    for edge, level in ((SHUT, off), (OPEN, on), (CLOSE, off)):
+        points += [(edge - RAMP / 2, points[-1][1]), (edge + RAMP / 2, level)]
+    return "vclk clk 0 pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def data_source(name, edge, arrival):
+    """D ramping from the old to the new value, crossing half supply at arrival."""
+    old, new = ("0", "{vdd}") if edge == "rise" else ("{vdd}", "0")
+    return (f"v{name} d{name} 0 pwl(0 {old} {arrival - RAMP / 2:.6g} {old} "
+            f"{arrival + RAMP / 2:.6g} {new})")
+
+
+def circuit(pair, trials, load=LOAD):
+    """Supplies, the clock, and one latch with its own D source and load per trial."""
+    lines = ["vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0", clock_source(pair[0].open_level)]
+    for name, (latch, edge, arrival) in trials.items():
+        lines.append(data_source(name, edge, arrival))
+        lines.append(latch.instance(name, f"d{name}", "clk", f"q{name}"))
+        lines.append(f"c{name} q{name} 0 {load:.6g}")
+    return "\n".join(lines)
+
+
+def probes(trials):
+    return ["v(clk)", *(f"v(d{name})" for name in trials), *(f"v(q{name})" for name in trials)]
+
+
+def clock_edge(open_level, opening):
+    """Direction of the opening or closing clock edge."""
+    rising = bool(open_level) == opening
+    return "rise" if rising else "fall"
+
+
+def final_value(wave):
+    return wave.value[-1]
+
+
+def setup_passes(data, output, vdd, edge, reference):
+    """New value stored, and D-to-Q no more than 10 % above the reference."""
+    new = vdd if edge == "rise" else 0.0
+    if abs(final_value(output) - new) > 0.1 * vdd:
+        return False
+    try:
+        data_to_q = delay(data, edge, output, edge, vdd / 2)
+    except MeasureError:
+        return False
+    return data_to_q <= 1.1 * reference
+
+
+def hold_passes(output, vdd, edge, start):
+    """Old value stored, and Q within 10 % of the supply of it from start to the end."""
+    old = 0.0 if edge == "rise" else vdd
+    return settled(output, old, 0.1 * vdd, start, output.end)
+
+
+class Bench:
+    """Clock-to-Q, setup, hold and window of one latch against the kit's."""
+
+    def __init__(self, cell, simulator, vdd, report):
+        self.pair = latches(cell)
+        self.simulator = simulator
+        self.vdd = vdd
+        self.report = report
+        self.count = 0
+
+    def run(self, trials, stop=STOP, load=LOAD):
+        self.count += 1
+        return self.simulator.transient(f"run{self.count:03d}", circuit(self.pair, trials, load), stop,
+                                        probes(trials))
+
+    def closing(self, waves):
+        edge = clock_edge(self.pair[0].open_level, opening=False)
+        return crossing(waves["v(clk)"], self.vdd / 2, edge, CLOSE - RAMP)
+
+    def opening(self, waves):
+        edge = clock_edge(self.pair[0].open_level, opening=True)
+        return crossing(waves["v(clk)"], self.vdd / 2, edge, OPEN - RAMP)
+
+    def delays(self):
+        """Clock-to-Q from the opening edge and the reference D-to-Q, both edges."""
+        trials = {}
+        for latch in self.pair:
+            for edge in EDGES:
+                trials[f"{latch.side}_c2q_{edge}"] = (latch, edge, (SHUT + OPEN) / 2)
+                trials[f"{latch.side}_ref_{edge}"] = (latch, edge, CLOSE - REFERENCE)
+        waves = self.run(trials)
+        opening = self.opening(waves)
+        clock_to_q, reference = {}, {}
+        for latch in self.pair:
+            for edge in EDGES:
+                output = waves[f"v(q{latch.side}_c2q_{edge})"]
+                clock_to_q[latch.side, edge] = crossing(output, self.vdd / 2, edge, opening) - opening
+                name = f"{latch.side}_ref_{edge}"
+                reference[latch.side, edge] = delay(waves[f"v(d{name})"], edge, waves[f"v(q{name})"], edge,
+                                                    self.vdd / 2)
+        return clock_to_q, reference
+
+    def searches(self):
+        return [(latch, edge, kind) for latch in self.pair for edge in EDGES for kind in ("setup", "hold")]
+
+    def window(self, reference, searches=None):
+        """Setup and hold of each D edge, own and kit searched in the same transients."""
+        searches = self.searches() if searches is None else searches
+
+        def arrival(kind, offset, closing):
+            return closing - offset if kind == "setup" else closing + offset
+
+        def judge(offsets):
+            trials = {f"{latch.side}_{kind}_{edge}": (latch, edge, arrival(kind, offset, CLOSE))
+                      for (latch, edge, kind), offset in zip(searches, offsets)}
+            waves = self.run(trials)
+            closing = self.closing(waves)
+            if abs(closing - CLOSE) > RAMP / 2:
+                raise MeasureError(f"the closing edge crosses half supply at {closing:.4g} s")
+            return [self.passes(waves, f"{latch.side}_{kind}_{edge}", latch, edge, kind, reference)
+                    for latch, edge, kind in searches]
+
+        found = bisect_together(judge, [BOUND] * len(searches), [-BOUND] * len(searches), STEPS)
+        return {search: offset for search, offset in zip(searches, found)}
+
+    def passes(self, waves, name, latch, edge, kind, reference):
+        """Setup or hold rule on one latch of a run."""
+        output = waves[f"v(q{name})"]
+        if kind == "setup":
+            return setup_passes(waves[f"v(d{name})"], output, self.vdd, edge, reference[latch.side, edge])
+        return hold_passes(output, self.vdd, edge, HOLD_FROM)
+
+    def stored_at_load(self, setups, load):
+        """Whether D arriving by the setup found at 5 fF is still stored with a heavy load on Q."""
+        trials = {f"{latch.side}_load_{edge}": (latch, edge, CLOSE - setups[latch.side, edge])
+                  for latch in self.pair for edge in EDGES}
+        waves = self.run(trials, LONG, load)
+        stored = {}
+        for latch in self.pair:
+            for edge in EDGES:
+                new = self.vdd if edge == "rise" else 0.0
+                output = waves[f"v(q{latch.side}_load_{edge})"]
+                stored[latch.side, edge] = abs(final_value(output) - new) <= 0.1 * self.vdd
+        return stored
+
+    def measure(self):
+        report = self.report
+        report.add("supply_v", self.vdd)
+        report.add("resolution_ps", resolution(BOUND, -BOUND, STEPS) * 1e12)
+        clock_to_q, reference = self.delays()
+        for (side, edge), value in sorted(clock_to_q.items()):
+            report.ps(f"{side}_clock_to_q_q_{edge}", value)
+        for (side, edge), value in sorted(reference.items()):
+            report.ps(f"{side}_d_to_q_d_{edge}", value)
+
+        found = self.window(reference)
+        setups, windows = {}, {}
+        for latch in self.pair:
+            for edge in EDGES:
+                setup, hold = found[latch, edge, "setup"], found[latch, edge, "hold"]
+                setups[latch.side, edge] = setup
+                windows[latch.side, edge] = setup + hold
+                report.ps(f"{latch.side}_setup_d_{edge}", setup)
+                report.ps(f"{latch.side}_hold_d_{edge}", hold)
+                report.ps(f"{latch.side}_window_d_{edge}", setup + hold)
+
+        figures = {}
+        for kind, values in (("clock_to_q", clock_to_q), ("window", windows)):
+            sides = {}
+            for side in ("own", "kit"):
+                edge, value = worse({edge: values[side, edge] for edge in EDGES})
+                sides[side] = value
+                report.ps(f"{side}_{kind}", value)
+            figures[kind] = report.add(f"{kind}_ratio", ratio(kind, sides["own"], sides["kit"]))
+
+        stored = self.stored_at_load(setups, MAX_LOAD)
+        report.add("max_load_ff", MAX_LOAD * 1e15)
+        for (side, edge), value in sorted(stored.items()):
+            report.add(f"{side}_stored_max_load_d_{edge}", int(value))
+        report.add("stored_at_max_load", int(stored["own", "rise"] and stored["own", "fall"]))
+        report.add("transients", self.count)
+        return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Latch spec bench, run by signoff at one corner.")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    args = parser.parse_args(argv)
+    try:
+        setting = Setting.from_environment()
+        own, kit = latches(args.cell)
+        simulator = Ngspice(setting, [setting.netlist, kit_netlist(kit.cell)])
+        print(f"{args.cell} at {setting.corner}", file=sys.stderr, flush=True)
+        Bench(args.cell, simulator, setting.vdd, Report()).measure()
+    except (SimulationError, MeasureError) as error:
+        print(f"latch bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+"""Latch spec bench"""
+
+import pytest
+
+from monopitch.study import latch as bench
+from monopitch.study.spice import Ngspice, SimulationError, kit_netlist, local_setting
+from monopitch.study.waves import Wave
+from conftest import ROOT
+
+VDD = 1.8
+
+
+def wave(name, points):
+    times, values = zip(*points)
+    return Wave(name, tuple(times), tuple(values))
+
+
+def test_setup_rule_on_push_out_and_storage():
+    data = wave("d", [(0, 0), (1.0, 0), (1.1, VDD), (5, VDD)])
+    reference = 0.30
+    for delay, stored, expected in ((0.32, True, True), (0.34, True, False), (0.32, False, False)):
+        crossing = 1.05 + delay
+        end = VDD if stored else 0.0
+        output = wave("q", [(0, 0), (crossing - 0.05, 0), (crossing + 0.05, VDD), (4, VDD), (4.5, end), (5, end)])
+        print(f"D-to-Q {delay} against {reference}, stored {stored}")
+        assert bench.setup_passes(data, output, VDD, "rise", reference) is expected
+
+
+def test_setup_rule_without_a_q_edge_fails():
+    data = wave("d", [(0, VDD), (1.0, VDD), (1.1, 0), (5, 0)])
+    output = wave("q", [(0, VDD), (5, VDD)])
+    assert not bench.setup_passes(data, output, VDD, "fall", 0.3)
+
+
+def test_hold_rule_just_inside_and_past_the_band():
+    for bump, expected in ((0.17, True), (0.19, False)):
+        output = wave("q", [(0, 0), (2, 0), (2.5, bump), (3, 0), (5, 0)])
+        print(f"old 0 with a bump of {bump} V against a band of {0.1 * VDD} V")
+        assert bench.hold_passes(output, VDD, "rise", 1.6) is expected
+    fallen = wave("q", [(0, VDD), (3, VDD), (3.2, 0), (5, 0)])
+    assert not bench.hold_passes(fallen, VDD, "fall", 1.6)
+
+
+def test_clock_edges_of_both_latches():
+    assert bench.clock_edge(1, opening=False) == "fall"
+    assert bench.clock_edge(0, opening=False) == "rise"
+    assert bench.clock_edge(1, opening=True) == "rise"
+    source = bench.clock_source(0)
+    assert source.startswith("vclk clk 0 pwl(0 0 ")
+    with pytest.raises(SimulationError):
+        bench.latches("nokit_latch")
+
+
+class Quiet:
+    def add(self, name, value):
+        return value
+
+    def ps(self, name, value):
+        return value
+
+
+def test_setup_against_a_sweep_at_a_fixed_step(tmp_path):
+    """The bisected setup of dlxtp_1's rising D at tt against D swept at a 0.5 ps step in one run."""
+    netlist = ROOT / "build" / "extracted" / "dlxtp_1.spice"
+    if not netlist.is_file():
+        pytest.fail("no build/extracted/dlxtp_1.spice: run make first")
+    setting = local_setting("tt_027C_1v80", tmp_path, netlist)
+    simulator = Ngspice(setting, [netlist, kit_netlist("sky130_fd_sc_hd__dlxtp_1")])
+    latch = bench.Bench("dlxtp_1", simulator, VDD, Quiet())
+    own = latch.pair[0]
+
+    _, reference = latch.delays()
+    search = [(own, "rise", "setup")]
+    setup = latch.window(reference, search)[own, "rise", "setup"]
+    print(f"bisected setup {setup * 1e12:.3f} ps")
+
+    step = 0.5e-12
+    offsets = [setup + step * k for k in range(-12, 13)]
+    trials = {f"sweep{index:02d}": (own, "rise", bench.CLOSE - offset) for index, offset in enumerate(offsets)}
+    waves = latch.run(trials)
+    verdicts = [latch.passes(waves, name, own, "rise", "setup", reference) for name in trials]
+    print("sweep: " + "".join("p" if verdict else "-" for verdict in verdicts))
+
+    # the least passing offset with every later one passing
+    first = next(index for index in range(len(verdicts)) if all(verdicts[index:]))
+    swept = offsets[first]
+    print(f"swept setup {swept * 1e12:.3f} ps")
+    assert abs(swept - setup) <= step + bench.resolution(bench.BOUND, -bench.BOUND, bench.STEPS)
+    assert first > 0, "the sweep must start on a failing offset"

@@ -1,0 +1,49 @@
+"""ngspice runs of the spec benches"""
+
+import pytest
+
+from monopitch.study.spice import CORNERS, Ngspice, SimulationError, Setting, header, kit_netlist, local_setting, read_table
+
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases" / "study"
+
+
+def test_table_reads_columns_by_name(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a) v(b)\n 0 0 1.8\n 1e-12 0.1 1.7\n")
+    columns = read_table(path)
+    assert columns["v(b)"] == [1.8, 1.7]
+
+
+def test_garbled_and_missing_tables_fail(tmp_path):
+    print("a missing file, a short row, a word in place of a number, and a file without data")
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "none.dat")
+    for name in ("short_row.txt", "word.txt", "header_only.txt"):
+        with pytest.raises(SimulationError):
+            read_table(CASES / name)
+
+
+def test_a_bench_outside_signoff_fails():
+    with pytest.raises(SimulationError):
+        Setting.from_environment({"SIGNOFF_CORNER": "tt_027C_1v80"})
+    with pytest.raises(SimulationError):
+        header("nokit_corner")
+
+
+def test_a_missing_kit_netlist_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        kit_netlist("sky130_fd_sc_hd__fa_1", tmp_path)
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_a_failed_run_fails(tmp_path, corner):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* no cells\n")
+    simulator = Ngspice(local_setting(corner, tmp_path / "run", netlist), [netlist])
+    print(f"{corner}: a source on an unknown node type and a run that measures no vector")
+    with pytest.raises(SimulationError):
+        simulator.transient("broken", "vpwr vpwr 0 {vdd}\nr1 vpwr 0 nosuchvalue", 1e-10, ["v(vpwr)"])
+    with pytest.raises(SimulationError):
+        simulator.transient("unprobed", "vpwr vpwr 0 {vdd}\nr1 vpwr 0 1k", 1e-10, ["v(nowhere)"])
+    waves = simulator.transient("divider", "vpwr vpwr 0 {vdd}\nr1 vpwr mid 1k\nr2 mid 0 1k", 1e-10, ["v(mid)"])
+    assert waves["v(mid)"].value[-1] == pytest.approx(CORNERS[corner][1] / 2)
