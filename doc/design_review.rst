@@ -108,7 +108,8 @@ netgen and KLayout runs.
        its width.
      - Closed. tests/test_cdl.py runs in ``make test`` in CI on every
        schematic, and the cases of a 0.415 um nfet_01v8 and a 0.42 um
-       special_nfet_01v8 fail it. fa_1 uses 0.52 um nfet fingers only.
+       special_nfet_01v8 fail it. fa_1's sum gate uses 0.36 um fingers,
+       which its CDL names special_nfet_01v8.
    * - 8
      - The RTL and icg_1 treat a late enable differently.
      - A level AND in the RTL passes an enable that rises while CLK is high,
@@ -171,8 +172,8 @@ netgen and KLayout runs.
      - The two fingers add up to at most 1.315 um (0.52 um and 0.79 um), and
        area estimates use 0.48 um for each contacted gate.
      - Signoff ``drc`` on every drawn cell.
-     - Closed. fa_1 uses fingers of 0.52 um and 0.79 um with its gate
-       contacts at 0.48 um pitch, and passes signoff's ``drc`` and
+     - Closed. fa_1's sum inverter uses fingers of 0.52 um and 0.79 um with
+       its gate contacts at 0.48 um pitch, and passes signoff's ``drc`` and
        ``abutment`` in CI.
    * - 14
      - The bit-0 fa_1 of the hybrid stack is flipped.

@@ -8,6 +8,7 @@ SITES = 18
 HALF_LICON = pcells.LICON // 2
 HALF_LI = 85
 HALF_PAD = 135
+POLY_TO_DIFF = 75            # poly.4
 
 # met1 tracks, nm
 T1, T2, T3, T4, T5 = tp.FREE_MET1_TRACKS
@@ -27,10 +28,15 @@ P_JUMPER = (1445, 1615)
 # Both strips put n and p transistors of one input on one gate column, as in every mirror adder.
 # Gate centres are set by the gate contacts: 0.48 um apart, and 0.34 um clear of any li1 that
 # crosses the contact row (the outputs COUTB and SUMB) or rises past it (the p-side jumpers).
+# The sum gate's fingers are the kit's narrowest, in nm, to take load off CIN and COUTB. The carry gate's
+# p fingers and the carry inverter's n finger are narrowed to speed the rising carry, at the cost of the
+# falling carry, which has the margin.
 CARRY = {
     "gates": ["iCB", "cA", "cB", "cC", "pA", "pB"],
     "nets": ["COUTB", "A", "B", "CIN", "A", "B"],
     "x": [570, 1050, 1530, 2210, 2690, 3170],
+    "n": [420, 520, 520, 520, 520, 520],
+    "p": [790, 650, 650, 650, 650, 650],
     "pads": [0, 0, 0, 0, 0, 0],
     "contacts": "cc-cccc",
     "targets": [None] * 7,
@@ -41,6 +47,8 @@ SUM = {
     "gates": ["qC", "qB", "qA", "sCB", "sB", "sC", "sA", "iSB"],
     "nets": ["CIN", "B", "A", "COUTB", "B", "CIN", "A", "SUMB"],
     "x": [4120, 4550, 4980, 5475, 6215, 6695, 7175, 7655],
+    "n": [360, 360, 360, 360, 360, 360, 360, 520],
+    "p": [420, 420, 420, 420, 420, 420, 420, 790],
     "pads": [-60, 0, 50, 60, 0, 0, 0, 0],
     "contacts": "ccccc--cc",
     "targets": [None, None, None, 5195, 5875, None, None, None, None],
@@ -74,9 +82,46 @@ def place_strip(canvas, strip):
     natural = contact_centres(strip, left, [0] * len(strip["contacts"]))
     shifts = [0 if target is None else target - centre for target, centre in zip(strip["targets"], natural)]
     params = strip_params(strip, shifts)
-    canvas.place("nfet", left, tp.NDIFF_BOTTOM, w=0.52, poly_above=0.6, **params)
-    canvas.place("pfet", left, tp.PDIFF_TOP - tp.PFET_MAX_FINGER, w=0.79, **params)
+
+    # Draw each row at its narrowest finger, with the poly stretched to the gate contacts as at full width.
+    n_base, p_base = min(strip["n"]), min(strip["p"])
+    canvas.place("nfet", left, tp.NDIFF_BOTTOM, w=n_base / 1000,
+                 poly_above=(600 + tp.NFET_MAX_FINGER - n_base) / 1000, **params)
+    canvas.place("pfet", left, tp.PDIFF_TOP - p_base, w=p_base / 1000,
+                 poly_below=(pcells.POLY_PAST_DIFF + tp.PFET_MAX_FINGER - p_base) / 1000, **params)
+    right = left + pcells.fet_shapes("nfet", 0.52, **params)[0]["diff"][0].right
+    widen_fingers(canvas, strip, left, right, n_base, p_base)
     return contact_centres(strip, left, shifts)
+
+
+def widen_fingers(canvas, strip, left, right, n_base, p_base):
+    """Widen the diffusion of each finger wider than its row, away from the contact rows."""
+    xs = strip["x"]
+    reach = pcells.GATE_HALF + pcells.DIFF_PAST_GATE
+    for index, x in enumerate(xs):
+        for side, base in (("n", n_base), ("p", p_base)):
+            width = strip[side][index]
+            if width == base:
+                continue
+
+            # Run on to a neighbour at least as wide, so that no notch is left between them (diff/tap.3).
+            # Otherwise stop past the gate (poly.7) and clear of the narrower neighbour's poly (poly.4).
+            wide = [0 <= k < len(xs) and strip[side][k] >= width for k in (index - 1, index + 1)]
+            low = left if index == 0 else xs[index - 1] if wide[0] else x - reach
+            high = right if index == len(xs) - 1 else xs[index + 1] if wide[1] else x + reach
+            neighbours = [xs[k] for k in (index - 1, index + 1) if 0 <= k < len(xs) and strip[side][k] < width]
+            if any(abs(x - other) < reach + POLY_TO_DIFF + pcells.GATE_HALF for other in neighbours):
+                raise ValueError(f"fa_1: the widened finger at {x} nm is too close to a narrower one")
+            if side == "n":
+                bottom, top, implant = tp.NDIFF_BOTTOM + base, tp.NDIFF_BOTTOM + width, "nsdm"
+            else:
+                bottom, top, implant = tp.PDIFF_TOP - width, tp.PDIFF_TOP - base, "psdm"
+            canvas.rect("diff", low, bottom, high, top)
+            grow = pcells.IMPLANT_ENCLOSE
+            canvas.rect(implant, low - grow, bottom - grow, high + grow, top + grow)
+            if side == "p":
+                grow = pcells.HVTP_ENCLOSE
+                canvas.rect("hvtp", low - grow, bottom - grow, high + grow, top + grow)
 
 
 def draw():

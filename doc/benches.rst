@@ -1,0 +1,99 @@
+Spec benches
+============
+
+Each row of the specification is measured by a bench that ``signoff run``
+starts once per corner on the extracted cells. A bench is a Python module of
+monopitch/study that writes ngspice decks into the run folder that signoff
+gives it, runs them, measures the waveforms and prints its figures as
+``name = value`` lines. The library's cell comes from the netlist that signoff
+extracts for the run, with resistance and capacitance. The kit's cell comes
+from build/extracted, where ``make`` writes it with ``signoff extract``.
+
+Every deck includes the corner's model files, sets ``.option gmin=1e-15`` and
+solves with KLU in one ngspice thread. Inputs are straight ramps of 100 ps
+from rail to rail, outputs carry 5 fF, delays are taken at half supply and
+slews from 20 to 80 %. To run one bench at one corner and print what it
+prints, type::
+
+    signoff sim signoff/monopitch.toml dlxtp --corner ss_125C_1v60
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - Bench
+     - Module
+     - What it measures
+   * - carry
+     - ``monopitch.study.carry dbfa_1``
+     - Three chained dbfa_1 against six chained sky130_fd_sc_hd__fa_1, all
+       in propagate, with one carry-in ramp rising and then falling. The
+       stage is CIN to COUT of the second dbfa_1 against CIN of the third to
+       COUT of the fourth kit fa_1. ``stage_ratio`` is the greater of the
+       rising and falling ratios. ``leakage_ratio`` is the mean supply
+       current over the 32 input states against two chained kit fa_1 on the
+       same operands.
+   * - fa
+     - ``monopitch.study.carry fa_1``
+     - Three chained fa_1 (the second measured) against the third stage of
+       the same six-stage kit chain, with the same rule.
+   * - dlxtp, dlxtn
+     - ``monopitch.study.latch CELL``
+     - Clock-to-Q from the opening edge with D settled, both Q edges. Setup
+       and hold of each D edge against the closing edge, by a joint
+       bisection of 14 steps between -1,024 and 1,024 ps (0.125 ps), own and
+       kit latch in the same transients. ``window_ratio`` compares setup plus
+       hold of the worse D edge. ``stored_at_max_load`` applies the setup
+       found at 5 fF with 160 fF on Q (doc/characterisation.rst).
+   * - icg
+     - ``monopitch.study.icg``
+     - CLK-to-GCLK of both edges against sky130_fd_sc_hd__dlclkp_1. The hold
+       of each GATE edge of both cells, by bisection. The glitch sweeps place
+       the GATE edge at 16 points from the later of the kit's hold and the
+       CLK rise up to the CLK fall, and report the widest GCLK excursion over
+       the CLK 20 to 80 % time.
+
+Setup is the latest D arrival before the closing edge at which D-to-Q is at
+most 10 % longer than with D well inside the open phase and Q settles to the
+new value. Hold is signed: it is the earliest D change, on either side of the
+closing edge, after which Q stays within 10 % of the supply of the old value
+until the end of the run. A negative hold means that D may change before the
+latch closes.
+
+A bench fails, and so does its row, when ngspice reports an error, a run stops
+short, a wave or crossing is missing, or a search's bounds do not bracket. It
+never prints a zero in place of a figure that it could not measure.
+
+Second methods
+--------------
+
+Each kind of figure is compared once at tt_027C_1v80 with a method written
+apart from the bench. These tests run in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Figure
+     - Second method
+     - Test
+   * - carry and fa stage delays
+     - a deck written apart, with ``.meas`` and other source timing, both
+       edges within 2 %
+     - tests/test_carry.py
+   * - leakage
+     - the sum of the currents of the devices that have terminals on both
+       sides of half supply, from an operating point with a 0 V source on
+       each device terminal, for two input states
+     - tests/test_carry.py
+   * - latch setup
+     - D swept at a fixed 0.5 ps step around the bisected setup of
+       dlxtp_1's rising D in one transient
+     - tests/test_latch.py
+   * - glitch width
+     - a hand count of a stored GCLK runt, and the bench's measure on a
+       fresh run of the same stimulus
+     - tests/test_icg.py
+   * - leakage at gmin 1e-15
+     - the same state at gmin 1e-18, within 1 %
+     - tests/test_gmin.py

@@ -9,7 +9,9 @@ its reviews and the template are described in doc/.
 | command | does |
 |---|---|
 | `make` | sets up `.venv`, draws every cell to GDS, writes its LEF abstract and extracts it with `signoff extract` |
-| `make test` | runs the Icarus bench and the unit tests, then `signoff run signoff/monopitch.toml` |
+| `make test` | runs the Icarus bench and the unit tests, then `signoff run signoff/monopitch.toml`, which also runs the spec benches at three corners |
+| `make spec-report` | writes doc/spec.rst from the spec check of the last `signoff run` |
+| `signoff sim signoff/monopitch.toml BENCH --corner tt_027C_1v80` | runs one spec bench (carry, fa, dlxtp, dlxtn or icg) at one corner and prints its figures |
 | `make icarus` | checks the Verilog views, the DBFA equations and the gate-level netlists on the DBFA truth table with Icarus Verilog |
 | `make -C benches/probes -j6 latch_window latch_write` | compares dlxtp_1 and dlxtn_1 with the kit's latches at schematic level, at three corners |
 | `make -C benches/probes -j2 icg_delay` | compares icg_1 with the kit's dlclkp_1 at schematic level, at three corners |
@@ -33,6 +35,7 @@ first release that is not built yet.
 |---|---|
 | monopitch/layout | template, PCells, row plans and their grid router, one module per cell, GDS and LEF writers |
 | monopitch/netlist | CDL reader and port-order readers |
+| monopitch/study | the spec benches that signoff runs, their ngspice runner, waveform measures and joint bisection, and the writer of doc/spec.rst |
 | schematics, lef, verilog | the committed CDL, LEF and Verilog views |
 | rtl | the DBFA equations and its 13-cell and 12-cell netlists of sky130_fd_sc_hd cells |
 | tb | Icarus bench with its runner, and the extraction of the DBFA truth table |
@@ -40,4 +43,4 @@ first release that is not built yet.
 | benches/probes | ngspice probes of the reviews, the carry and leakage probes of dbfa_1, and the schematic probes of the latches and the clock gate against the kit's cells |
 | flow | OpenROAD track file |
 | tests | pytest tests, with own inputs in tests/cases, fixtures in tests/fixtures and fault patches in tests/faults |
-| doc | template, design review |
+| doc | template, design review, characterisation axes, specification figures and a page per cell |
