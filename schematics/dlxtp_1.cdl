@@ -3,25 +3,25 @@
 .SUBCKT dlxtp_1 D GATE Q VGND VNB VPB VPWR
 *.PININFO D:I GATE:I Q:O VGND:B VNB:B VPB:B VPWR:B
 * clock inverter, short strip
-MNgn gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MNgn gn GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 MPgn gn GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 * input inverter, main strip
-MNdi db D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MPdi db D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+MNdi db D VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+MPdi db D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 * clocked input inverter, main strip
-MNid n1 db VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MNic s GATE n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MPid p1 db VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-MPic s gn p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+MNid n1 db VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+MNic s GATE n1 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+MPid p1 db VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+MPic s gn p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 * clocked feedback inverter, main strip
-MNfd n2 l VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MNfc s gn n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MPfd p2 l VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
-MPfc s GATE p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+MNfd n2 l VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+MNfc s gn n2 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+MPfd p2 l VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+MPfc s GATE p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 * loop inverter, main strip
-MNl l s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MPl l s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+MNl l s VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+MPl l s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 * output inverter, short strip
-MNq Q l VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MNq Q l VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 MPq Q l VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 .ENDS dlxtp_1

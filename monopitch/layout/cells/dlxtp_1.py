@@ -115,7 +115,7 @@ def draw_latch(latch):
 
 
 LATCH = Latch("dlxtp_1", "GATE", open_high="GATE", open_low="gn", loop_in_main=True,
-              main=(420, 550), short=(420, 790), order=["s", "db", "l"])
+              main=(520, 790), short=(520, 790), order=["s", "db", "l"])
 
 
 def draw():
