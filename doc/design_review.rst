@@ -96,7 +96,11 @@ netgen and KLayout runs.
      - Every deck that the project writes sets ``.option gmin=1e-15``.
      - A unit test that measures one cell at 1e-15 and at 1e-18 and fails
        above 1 %.
-     - Open until the characteriser exists (``release:view:liberty``).
+     - Closed for the spec benches. tests/test_gmin.py measures the kit's
+       fa_1 in one state at tt and ss, at 1e-15 and at 1e-18 (0.39 % and
+       0.03 % apart), and shows that the default 1e-12 reads five times
+       high at tt. Every deck of monopitch/study sets 1e-15. The
+       characteriser will use the same runner (``release:view:liberty``).
    * - 7
      - Narrow nfet fingers extract as another device.
      - Magic extracts an nfet finger under 0.42 um inside areaid.sc as
@@ -131,8 +135,11 @@ netgen and KLayout runs.
        the widest dip below half supply with it latched at 1.
      - Spec rows icg_glitch_high and icg_glitch_low, and a test in which a
        model with a planted dip fails.
-     - Open until icg_1 and its bench exist (``release:cell:icg_1``,
-       ``release:bench:icg``).
+     - Closed. The icg bench prints both figures at three corners in
+       ``signoff run signoff/monopitch.toml`` (doc/spec.rst), and
+       tests/test_icg.py holds a glitch 0.1 ps under and over 0.1 of the
+       slew, a dip below half supply that counts, a planted dip that fails
+       the row, and a correct GCLK that reads 0.
    * - 10
      - Spec rows at nine points overran signoff's time.
      - About 1,440 bisection runs and 36 model loads came to 43 CPU minutes
@@ -142,7 +149,10 @@ netgen and KLayout runs.
        points outside CI, and each point that misses a limit has a row in
        signoff/pending.
      - A unit test that compares the sweep page with signoff/pending.
-     - Open until the sweep exists (``release:study:sweep``).
+     - Partly closed. Every spec row binds at the three signoff corners in
+       ``signoff run signoff/monopitch.toml``, where the spec check took
+       739 s on two cores in CI. The nine-point sweep and its
+       test wait for ``make sweep`` (``release:study:sweep``).
    * - 11
      - Only one routed block can be signed off.
      - The sixteen-stage block holds no fa_1, so ``routed`` fails it on
@@ -219,7 +229,11 @@ yet and were judged against the text of the plan.
      - Both latches close their loop with a small inverter of their own from
        the storage node, and Q is driven by a separate output inverter from
        the storage node. Setup is also checked at the largest Liberty load.
-     - Not built (``release:check:latch_setup_max_load``).
+     - Built. The latch bench applies the setup found at 5 fF with 160 fF
+       on Q (doc/characterisation.rst) and the project's rows
+       dlxtp_setup_max_load and dlxtn_setup_max_load require the new value
+       on the storage node at every corner (doc/spec.rst).
+       tests/test_latch.py covers the rule.
    * - 2
      - Push-out of clock-to-Q from the opening edge does not measure setup
        and hold at the closing edge.
@@ -236,7 +250,10 @@ yet and were judged against the text of the plan.
        stays within 10 % of the supply. The window pairs setup and hold of the
        same D edge, and the worse of the two edges is reported (finding R2
        below).
-     - Not built (``release:check:latch_closing_edge``).
+     - Built. monopitch/study/latch.py searches setup and hold against the
+       closing edge for each D edge, and tests/test_latch.py holds the
+       rules just inside and past their bounds and a sweep of D at a fixed
+       0.5 ps step that agrees with the bisected setup at tt.
    * - 3
      - The operand latches open on the edge that closes the result latches,
        and nothing checks the race.
@@ -267,7 +284,10 @@ yet and were judged against the text of the plan.
        measured in the same bench and printed beside the kit's, and a hold
        later than the sweep start is a failure of its own (finding R1
        below).
-     - Not built (``release:bench:icg_sweep_start``).
+     - Built. The icg bench starts each sweep at the later of the kit's hold
+       and the CLK rise, and the project's row icg_hold_before_sweep fails
+       when icg_1's own hold is later (doc/spec.rst). tests/test_icg.py
+       checks the later-of and smaller-of choices in both orders.
    * - 5
      - The RTL has three clock-gated banks, but the clock row has two icg_1.
      - yes, from the plan's text (not simulated)
@@ -419,7 +439,8 @@ changed plan, and each finding stays open until its part is built.
        icg_sweep_start.sp.
      - The sweep starts no earlier than the half-supply crossing of CLK, and
        icg_1's own hold is judged apart from the glitch rows.
-     - Not built (``release:bench:icg_sweep_start``).
+     - Built, as case 4. The kit's holds are negative at every corner, so
+       each sweep starts at the CLK rise.
    * - R2
      - The latch window cannot be measured as first written, and the same
        latch reads from 0.67 to 2.08 of the kit.
@@ -435,8 +456,8 @@ changed plan, and each finding stays open until its part is built.
        supply, setup and hold paired per D edge and the worse edge reported.
        The probe latch fails dlxtp_window under every signed reading, so the
        latch sizing must be revisited before dlxtp_1 is drawn.
-     - Not built (``release:check:latch_closing_edge``,
-       ``release:cell:dlxtp_1``).
+     - Built, as case 2, on the drawn latches. The figures of both window
+       rows are in doc/spec.rst, and the sizing attempts under finding E4.
    * - R3
      - The race simulation does not fit CI as written.
      - major
@@ -648,3 +669,154 @@ falling D is written through the clocked input nfet, which the clock
 inverter's output turns off one inverter delay after GATE_N rises, and no
 sizing of the four strip widths brought that window under the kit's. A second
 clock inverter would need a fourteenth site, 15.327 um2, over the goal.
+
+Spec benches after extraction
+-----------------------------
+
+The spec benches (doc/benches.rst) measure the drawn cells after extraction
+with resistance and capacitance, against the kit's cells, which signoff
+extracts with capacitance only. Several cells that met their rows at schematic
+level missed them here, and each was reworked as far as its area goal allows.
+Every attempt below was drawn, extracted with ``signoff extract`` and run in
+its bench with ``signoff sim signoff/monopitch.toml BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 20 16
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - E1
+     - signoff extracts the kit's cells with capacitance only.
+     - major
+     - ``signoff extract`` and the cells that signoff gives a deck bench
+       hold no resistor for sky130_fd_sc_hd__fa_1, dlxtp_1, dlxtn_1 or
+       dlclkp_1, and no setting of the configuration changes that. The
+       library's cells carry their resistance, which made dlxtp_1's
+       clock-to-Q 7 % slower than capacitance alone (467 against 436 ps at
+       tt).
+     - The kit's capacitance extraction stands in, which favours the kit in
+       every ratio.
+     - Open (``release:check:kit_rc_extraction``, a 'tool:' row).
+   * - E2
+     - fa_1's rising carry is slower than the kit's.
+     - major
+     - As drawn for the first release, fa_stage read 1.316, 1.216 and 1.329
+       at tt, ss and ff (fa_1 255.4 / 331.0 ps against 194.1 / 378.6 ps for
+       the rising and falling carry at tt).
+     - Resized within its 18 sites (table E2 below). The best variant reads
+       1.159, 1.065 and 1.179. The rest of the gap lies in the carry
+       inverter's 0.79 um pfet against the kit's 1.0 um, the resistance of
+       VPWR and the coupling of the CIN and COUTB lanes, which need a new
+       routing of the cell.
+     - Open (``monopitch:spec:fa_stage``).
+   * - E3
+     - icg_1's CLK-to-GCLK misses at one corner.
+     - minor
+     - As drawn for the first release (15 sites), the ratio read 0.972,
+       0.906 and 1.033 at tt, ss and ff, the falling GCLK at ff being
+       111.4 ps against the kit's worse edge of 107.9 ps.
+     - A second CLK pfet finger in the NAND and one output nfet finger, in
+       16 sites (table E3 below). This reads 1.0045, 0.950 and 0.998.
+     - Open (``monopitch:spec:icg_clock_to_gclk``) at tt.
+
+Attempts for E2, fa_1 in the fa bench. Widths are in um, and each cell holds
+the rising and falling stage delay in ps over the ratio pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 20 20 20
+
+   * - #
+     - Change
+     - tt
+     - ss
+     - ff
+   * - 0
+     - every nfet 0.52, every pfet 0.79
+     - 255.4 / 331.0, 1.316 / 0.874
+     - 394.8 / 496.3, 1.216 / 0.770
+     - 184.0 / 238.5, 1.329 / 0.945
+   * - 1
+     - carry gate pfets 0.65, sum gate 0.42 / 0.42
+     - 231.4 / 338.9, 1.192 / 0.895
+     - 357.1 / 513.1, 1.100 / 0.797
+     - 166.9 / 237.8, 1.205 / 0.942
+   * - 2
+     - as 1 with carry gate pfets 0.60
+     - 229.0 / 355.9, 1.180 / 0.940
+     - 353.2 / 542.1, 1.088 / 0.841
+     - 165.3 / 246.8, 1.194 / 0.977
+   * - 3
+     - as 1 with the carry inverter's nfet 0.42
+     - 227.9 / 352.6, 1.175 / 0.931
+     - 351.8 / 550.7, 1.083 / 0.855
+     - 164.4 / 245.9, 1.188 / 0.974
+   * - 4
+     - as 3 with sum gate nfets of 0.36 (special_nfet_01v8)
+     - 225.1 / 349.6, 1.160 / 0.923
+     - 345.9 / 541.0, 1.065 / 0.840
+     - 163.2 / 246.1, 1.179 / 0.975
+   * - 4b
+     - as 4, with the widened diffusion joined between neighbouring wide
+       fingers (kept)
+     - 225.0 / 349.5, 1.159 / 0.923
+     - 345.8 / 540.7, 1.065 / 0.839
+     - 163.2 / 246.0, 1.179 / 0.974
+
+Note that the narrower sum gate of 4b slows fa_1's sum, which no row
+measures. A narrower carry nfet or a narrower carry inverter pfet slowed the
+rising carry further.
+
+Attempts for E3, icg_1 in the icg bench. Each cell holds the rising and
+falling CLK-to-GCLK delay in ps and the ratio of the worse edges. The kit's
+dlclkp_1 reads 146.5 / 140.8 ps at tt, 236.1 / 199.0 ps at ss and
+107.9 / 106.1 ps at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 20 20 20
+
+   * - #
+     - Change
+     - tt
+     - ss
+     - ff
+   * - 0
+     - 15 sites, one CLK pfet, output inverter of two nfet and two pfet
+       fingers
+     - 142.1 / 142.4, 0.972
+     - 214.0 / 196.2, 0.906
+     - 104.8 / 111.4, 1.033
+   * - 1
+     - two CLK pfet fingers, two output nfet fingers, nb joined across the
+       pad row
+     - not run
+     - not run
+     - 115.1 / 88.2, 1.067
+   * - 2
+     - two CLK pfet fingers, one output nfet finger, nb joined across the
+       pad row
+     - 145.1 / 126.9, 0.990
+     - 221.0 / 175.4, 0.936
+     - 106.2 / 98.9, 0.984
+   * - 3
+     - as 2, with nb joined in metal (kept)
+     - 147.2 / 128.7, 1.0045
+     - 224.4 / 178.0, 0.950
+     - 107.7 / 100.3, 0.998
+   * - 4
+     - as 3, with the first CLK pfet on the one-sided slot
+     - 148.1 / 129.6, 1.010
+     - not run
+     - not run
+
+Attempt 2 could not be drawn. Its li1 crossing of nb lies 0.07 um from the
+crossing of en, under li.3's 0.17 um. Spacing the output group 0.12 um
+further right puts its last diffusion within 0.08 um of the cell's edge,
+which fails difftap.3 in abutment, and moving the whole cell left leaves the
+clock inverter's output without a free landing.

@@ -87,3 +87,18 @@ def test_setup_against_a_sweep_at_a_fixed_step(tmp_path):
     print(f"swept setup {swept * 1e12:.3f} ps")
     assert abs(swept - setup) <= step + bench.resolution(bench.BOUND, -bench.BOUND, bench.STEPS)
     assert first > 0, "the sweep must start on a failing offset"
+
+
+def test_storage_under_a_heavy_load():
+    def run(node, output):
+        return {"v(xown_load_rise.s)": wave("s", [(0, 0), (12, node)]),
+                "v(qown_load_rise)": wave("q", [(0, 0), (12, output)]),
+                "v(qkit_load_rise)": wave("q", [(0, 0), (12, output)])}
+
+    print("s at the new value with Q part way, s just outside the band, and Q short of half supply")
+    assert bench.stored_new(run(1.8, 1.0), "own", "rise", VDD)
+    assert not bench.stored_new(run(1.61, 1.0), "own", "rise", VDD)
+    assert not bench.stored_new(run(1.8, 0.89), "own", "rise", VDD)
+    assert bench.stored_new(run(0.0, 0.91), "kit", "rise", VDD)
+    with pytest.raises(KeyError):
+        bench.stored_new({}, "own", "rise", VDD)

@@ -5,13 +5,13 @@ icg_1 is an integrated clock gate. Its enable latch is transparent while CLK
 is low, so GATE is captured before CLK rises, and GCLK is CLK and the latched
 enable. A change of GATE while CLK is high cannot reach GCLK until the next
 cycle. The cell takes the place of the kit's sky130_fd_sc_hd__dlclkp_1 in
-16.422 um2, against 17.517 um2 for dlclkp_1.
+17.517 um2, the same area as dlclkp_1.
 
 Circuit
 -------
 
 The schematic is the CDL in schematics/icg_1.cdl. It has 20 transistors, all
-0.15 um long and each one finger: 10 nfet_01v8 and 10 pfet_01v8_hvt.
+0.15 um long and each one finger: 9 nfet_01v8 and 11 pfet_01v8_hvt.
 
 .. list-table::
    :header-rows: 1
@@ -43,13 +43,13 @@ The schematic is the CDL in schematics/icg_1.cdl. It has 20 transistors, all
      - 0.42
      - 0.42
    * - NAND2
-     - nb = not (CLK en), with CLK next to the output
-     - 4
+     - nb = not (CLK en), with CLK next to the output and two CLK pfets
+     - 5
      - 0.52
      - 0.79
-   * - output inverter, two fingers
+   * - output inverter, one nfet and two pfet fingers
      - GCLK = not nb
-     - 4
+     - 3
      - 0.52
      - 0.79
 
@@ -96,6 +96,11 @@ gives GCLK = CLK & enable.
 
 Schematic probe
 ---------------
+
+The probe figures in this section belong to the first drawn circuit, with one
+CLK pfet in the NAND2 and two nfet fingers in the output inverter (15 sites).
+The circuit changed after the spec bench measured the extracted cell (see
+"After extraction" below).
 
 The limit icg_clock_to_gclk of the sign-off limits allows icg_1 at most the
 CLK-to-GCLK delay of the kit's sky130_fd_sc_hd__dlclkp_1, for the worse of the
@@ -398,10 +403,11 @@ finger, so the last two rows below were added.
 Layout
 ------
 
-The cell is 15 sites wide, 6.90 x 2.38 um. From the left, one strip of shared
+The cell is 16 sites wide, 7.36 x 2.38 um. From the left, one strip of shared
 diffusion holds the clock inverter, the enable latch and its loop inverter,
-and after a break of one gate pitch a second strip holds the NAND2 and the two
-output fingers.
+and after a break of one gate pitch a second strip holds the NAND2 and the
+output inverter. The second CLK pfet and the second output pfet have gates
+that cross only the p diffusion.
 
 Each clocked inverter takes CLK on one side and ckb on the other, and the gate
 contacts sit in one row between the diffusions. The clock device of each side
@@ -409,7 +415,7 @@ therefore has a gate of its own that crosses only its own diffusion, while the
 other side's diffusion runs past it. The two ckb gates are side by side and
 joined in li1 in the row of gate contacts. The two CLK gates of the latch are
 joined in li1 below the p contacts, as are en's gate and en's crossing, and nb's
-p contact and the gates of the output fingers. The remaining nets are routed by
+inner p contact and the gates of the output fingers. The remaining nets are routed by
 the grid router of monopitch/layout/rowplan.py on the free met1 tracks and
 met2, from the plan in monopitch/layout/cells/icg_1.py.
 
@@ -427,9 +433,22 @@ met2, from the plan in monopitch/layout/cells/icg_1.py.
      - 1.15
      - gate contact of the latch's data device, widened to the track
    * - GCLK
-     - 6.21
-     - n contact between the output fingers, widened to the track
+     - 6.67
+     - n contact of the output nfet, widened to the track
 
 ``signoff run signoff/monopitch.toml`` finds no violation in drc, abutment,
-lvs, lef, original and logic for the cell, and measures 16.422 um2 and
-10.35 fF of wiring. The area is within its goal of 17.517 um2.
+lvs, lef, original and logic for the cell, and measures 17.517 um2. The area
+equals its goal of 17.517 um2.
+
+After extraction
+----------------
+
+The icg spec bench (doc/benches.rst) measures the cell extracted with
+resistance and capacitance against dlclkp_1 extracted with capacitance only.
+Its figures at the three corners are in doc/spec.rst. The first drawn circuit
+read a CLK-to-GCLK ratio of 0.972, 0.906 and 1.033 at tt, ss and ff. The
+second CLK pfet speeds the falling GCLK, and dropping one output nfet keeps
+nb's load low for the rising GCLK, which gives 1.0045, 0.950 and 0.998. The
+attempts are listed under finding E3 of doc/design_review.rst. GATE must
+fall more than 240 ps (ff) to 560 ps (ss) before CLK rises to be taken, which
+is more than twice the kit's time. No row limits that setup.

@@ -121,6 +121,17 @@ def hold_passes(output, vdd, edge, start):
     return settled(output, old, 0.1 * vdd, start, output.end)
 
 
+def stored_new(waves, side, edge, vdd):
+    """Whether a latch of the heavy-load run ends with the new value."""
+    new = vdd if edge == "rise" else 0.0
+    output = final_value(waves[f"v(q{side}_load_{edge})"])
+    passed = output > vdd / 2 if edge == "rise" else output < vdd / 2
+    if side != "own":
+        return passed
+    node = final_value(waves[f"v(x{side}_load_{edge}.s)"])
+    return passed and abs(node - new) <= 0.1 * vdd
+
+
 class Bench:
     """Clock-to-Q, setup, hold and window of one latch against the kit's."""
 
@@ -131,10 +142,10 @@ class Bench:
         self.report = report
         self.count = 0
 
-    def run(self, trials, stop=STOP, load=LOAD):
+    def run(self, trials, stop=STOP, load=LOAD, inner=()):
         self.count += 1
         return self.simulator.transient(f"run{self.count:03d}", circuit(self.pair, trials, load), stop,
-                                        probes(trials))
+                                        probes(trials) + list(inner))
 
     def closing(self, waves):
         edge = clock_edge(self.pair[0].open_level, opening=False)
@@ -194,16 +205,20 @@ class Bench:
         return hold_passes(output, self.vdd, edge, HOLD_FROM)
 
     def stored_at_load(self, setups, load):
-        """Whether D arriving by the setup found at 5 fF is still stored with a heavy load on Q."""
+        """Whether D arriving by the setup found at 5 fF is still stored with a heavy load on Q.
+
+        The own latch's storage node s must end within 10 % of the supply of the new value, and Q of
+        either latch must have passed half supply towards it, because a weak output stage may take
+        longer than the run to settle a large load.
+        """
         trials = {f"{latch.side}_load_{edge}": (latch, edge, CLOSE - setups[latch.side, edge])
                   for latch in self.pair for edge in EDGES}
-        waves = self.run(trials, LONG, load)
+        inner = [f"v(xown_load_{edge}.s)" for edge in EDGES]
+        waves = self.run(trials, LONG, load, inner)
         stored = {}
         for latch in self.pair:
             for edge in EDGES:
-                new = self.vdd if edge == "rise" else 0.0
-                output = waves[f"v(q{latch.side}_load_{edge})"]
-                stored[latch.side, edge] = abs(final_value(output) - new) <= 0.1 * self.vdd
+                stored[latch.side, edge] = stored_new(waves, latch.side, edge, self.vdd)
         return stored
 
     def measure(self):

@@ -2,17 +2,15 @@
 
 import argparse
 import csv
-import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+from . import second
 from .figures import checked
+from .spice import CORNERS
 from .waves import MeasureError
-
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-CORNERS = ("tt_027C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
 
 
 class ReportError(MeasureError):
@@ -47,20 +45,13 @@ def rows(configs):
 
 def bench_figures(log):
     """Every 'name = number' line of a bench's log."""
-    log = Path(log)
-    if not log.is_file():
-        raise ReportError(f"no bench log {log}")
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = checked(match.group(1), float(match.group(2)))
-            except ValueError:
-                raise ReportError(f"{log}: {match.group(1)} is not a number: {match.group(2)}") from None
+    try:
+        figures = second.figures(log)
+    except second.FigureError as error:
+        raise ReportError(str(error)) from None
     if not figures:
         raise ReportError(f"{log} holds no figures")
-    return figures
+    return {name: checked(name, value) for name, value in figures.items()}
 
 
 def values(spec_folder):
