@@ -9,7 +9,6 @@ from monopitch.layout.rowplan import Row, Strip
 SITES = 13
 START = 590
 CROSS = rp.CROSS
-GATE_TRACKS = {"*": (3, 2)}
 
 
 def x(slot):
@@ -20,15 +19,14 @@ def x(slot):
 class Latch:
     """One latch: its clock pin, the clock nets high and low while it is open, and its strips.
 
-    The main strip holds the input inverter, both clocked inverters and either the loop inverter
-    (loop_in_main) or the output inverter; the short strip holds the clock inverter and the other one.
-    Widths are in nm, and order is the routing order, one under which the negotiation settles.
+    The main strip holds the input inverter, both clocked inverters and the loop inverter, and the short
+    strip holds the clock inverter and the output inverter. Widths are in nm, and order is the routing
+    order, one under which the negotiation settles.
     """
     name: str
     pin: str
     open_high: str
     open_low: str
-    loop_in_main: bool
     main: tuple
     short: tuple
     order: list
@@ -58,48 +56,54 @@ def clocked_stage(start, first, data, high, low, loop, last, widths):
     return gates, sides, strips, [(slots[3], slots[4])], [(low, [slots[2], slots[5]])]
 
 
+def outer_clocked_stage(start, first, data, high, low, loop, last, widths):
+    """Slots 0 to 7 of a static latch with the clock devices at the rails: gates, one-sided slots and strips.
+
+    The clocked inverters put their data devices next to s, so s is one contact between two gates on each
+    strip, and the diffusion that runs past a one-sided clock slot is a series node or a supply. The high
+    pads are at slots 1 and 6 and the low pads at slots 2 and 5.
+    """
+    (first_gate, first_out), (last_gate, last_out) = first, last
+    gates = [first_gate, high, low, data, loop, low, high, last_gate]
+    sides = {1: "n", 2: "p", 5: "n", 6: "p"}
+    strips = [
+        Strip("n", 0, [first_out, "VGND", "n1", "s", "n2", "VGND", last_out], widths[0], cross=("np", "np")),
+        Strip("p", 0, [first_out, "VPWR", "p1", "s", "p2", "VPWR", last_out], widths[1], cross=("np", "np")),
+    ]
+    return gates, sides, strips
+
+
 def rows(latch):
-    """The latch row: the clocked stage, then a strip of the clock inverter and the loop or output inverter."""
-    last = ("s", "l") if latch.loop_in_main else ("l", "Q")
-    gates, sides, strips, joins, jumpers = clocked_stage(START, ("D", "db"), "db", latch.open_high, latch.open_low,
-                                                         "l", last, latch.main)
-    if latch.loop_in_main:
-        gates += [None, latch.pin, "l"]
-        ends = [latch.local, "Q"]
-        jumpers.append(("l", [x(6), x(7) + CROSS]))
-    else:
-        gates += [None, "s", latch.pin]
-        ends = ["l", latch.local]
-        joins.append((x(6), x(7)))
+    """The latch row: the clocked stage, then a strip of the clock inverter and the output inverter."""
+    gates, sides, strips = outer_clocked_stage(START, ("D", "db"), "db", latch.open_high, latch.open_low, "l",
+                                               ("s", "l"), latch.main)
+    gates += [None, latch.pin, "l"]
+
+    # join s's p contact to the loop inverter's gate in li1
+    jumpers = [("s", [x(3) + rp.STEP, x(7)])]
     short_n, short_p = latch.short
     strips += [
-        Strip("n", 9, [ends[0], "VGND", ends[1]], short_n, cross=("", "np")),
-        Strip("p", 9, [ends[0], "VPWR", ends[1]], short_p, cross=("", "np")),
+        Strip("n", 9, [latch.local, "VGND", "Q"], short_n, cross=("", "np")),
+        Strip("p", 9, [latch.local, "VPWR", "Q"], short_p, cross=("", "np")),
     ]
-    return Row("latch", gates, strips, start=START, joins=joins, sides=sides, jumpers=jumpers)
+    return Row("latch", gates, strips, start=START, sides=sides, jumpers=jumpers)
 
 
-def prefer(latch):
-    """Land the clock nets on the pads nearest their other terminals."""
-    return {latch.open_low: [x(5)], latch.open_high: [x(4)]}
+def gate_tracks(latch):
+    """One track for the gate pads of each net, so that the nets along the row keep apart.
+
+    With tracks 3 and then 2 open to every net, no routing order settles: the loop node's crossing at
+    slot 7.75 then finds no landing, or the clock nets, s and l close each other in.
+    """
+    return {"*": (3, 2), "D": (2,), "db": (3,), "s": (2,), "l": (3,), latch.pin: (3,), latch.local: (2,)}
 
 
 def pins(latch):
-    """D on the input inverter's gate, the clock pin on the clock inverter's gate and Q on its crossing.
-
-    Q's crossing between the strips lies off the tracks, so its li1 reaches the track on its left in the
-    band below the p contacts.
-    """
-    if latch.loop_in_main:
-        return [
-            ("latch", "D", x(0), x(0) + 100, "pad"),
-            ("latch", latch.pin, x(9), x(9) - 80, "pad"),
-            ("latch", "Q", x(10) + CROSS, x(10) + CROSS, "cross"),
-        ]
+    """D on the input inverter's gate, the clock pin on the clock inverter's gate and Q on its crossing."""
     return [
         ("latch", "D", x(0), x(0) + 100, "pad"),
-        ("latch", latch.pin, x(10), x(10) - 100, "pad"),
-        ("latch", "Q", x(7) + CROSS, x(7) + CROSS - 400, "jumper"),
+        ("latch", latch.pin, x(9), x(9) - 80, "pad"),
+        ("latch", "Q", x(10) + CROSS, x(10) + CROSS, "cross"),
     ]
 
 
@@ -109,13 +113,13 @@ def draw_latch(latch):
     row = rows(latch)
     drawing = rp.Drawing(canvas, [row])
     drawing.devices()
-    metal = rp.route_cell(drawing, latch.order, GATE_TRACKS, prefer=prefer(latch))
+    metal = rp.route_cell(drawing, latch.order, gate_tracks(latch))
     rp.draw_pins(canvas, {row.name: row}, metal, pins(latch))
     return canvas
 
 
-LATCH = Latch("dlxtp_1", "GATE", open_high="GATE", open_low="gn", loop_in_main=True,
-              main=(520, 790), short=(520, 790), order=["s", "db", "l"])
+LATCH = Latch("dlxtp_1", "GATE", open_high="GATE", open_low="gn", main=(360, 790), short=(520, 790),
+              order=["GATE", "db", "gn"])
 
 
 def draw():
