@@ -642,8 +642,13 @@ run or test of the project that covers each finding.
        clock-to-Q and 0.970 for the window. dlxtn_1 reads at most 0.920 and
        1.000, the window at ss_125C_1v60 without margin
        (doc/cells/dlxtn_1.rst). ``logic`` passes on both drawn latches in
-       ``signoff run signoff/monopitch.toml``. The window rows on the
-       extracted latches wait for ``release:bench:latch``.
+       ``signoff run signoff/monopitch.toml``. The latch bench measures the
+       window rows on the drawn latches after extraction, where the first
+       drawn circuits read 1.796, 1.813 and 1.689 (dlxtp_1) and 1.252 at tt
+       (dlxtn_1), so the schematic probe missed the diffusion and wiring
+       capacitance. The redrawn latches (finding E4) read 0.990, 1.016 and
+       1.000 (dlxtp_1) and 0.649, 0.755 and 0.779 (dlxtn_1) at tt, ss and
+       ff (doc/spec.rst). dlxtp_window stays open at ss.
    * - C3
      - The CI budget had no margin.
      - major
@@ -723,6 +728,21 @@ its bench with ``signoff sim signoff/monopitch.toml BENCH --corner CORNER``.
      - A second CLK pfet finger in the NAND and one output nfet finger, in
        16 sites (table E3 below). This reads 1.0045, 0.950 and 0.998.
      - Open (``monopitch:spec:icg_clock_to_gclk``) at tt.
+   * - E4
+     - The drawn latches are slower than the kit's after extraction.
+     - major
+     - As drawn for the first release, dlxtp_1 read clock-to-Q 1.385,
+       1.352 and 1.355 and window 1.796, 1.813 and 1.689 at tt, ss and ff,
+       and dlxtn_1 read 1.189 and 1.252 at tt. The schematic probes had
+       none of the diffusion and wiring capacitance. In the one-sided clock
+       slots one strip ran past a slot as plain diffusion of the storage
+       node s, which gave s three to four times the kit's diffusion, and s
+       and l carried about 2 fF of wiring each against the kit's 1 fF.
+     - Two rounds (table E4 below). The kept latches have their clock
+       devices at the rails and their data devices next to s, so s is one
+       shared contact on each strip.
+     - dlxtn_1 closed. dlxtp_1 open (``monopitch:spec:dlxtp_clock_to_q``,
+       ``monopitch:spec:dlxtp_window``).
 
 Attempts for E2, fa_1 in the fa bench. Widths are in um, and each cell holds
 the rising and falling stage delay in ps over the ratio pair.
@@ -820,3 +840,65 @@ crossing of en, under li.3's 0.17 um. Spacing the output group 0.12 um
 further right puts its last diffusion within 0.08 um of the cell's edge,
 which fails difftap.3 in abutment, and moving the whole cell left leaves the
 clock inverter's output without a free landing.
+
+Attempts for E4, in the latch bench. Widths are main n / main p / short n /
+short p in nm, and each cell holds the clock-to-Q ratio and the window ratio.
+Each row was drawn, extracted and run in the full bench. Further widths and
+route orders were screened on clock-to-Q at tt only, and are not listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 36 18 18 18
+
+   * - Cell
+     - Variant
+     - tt
+     - ss
+     - ff
+   * - dlxtp_1
+     - first drawn, 420 / 550 / 420 / 790
+     - 1.385 / 1.796
+     - 1.352 / 1.813
+     - 1.355 / 1.689
+   * - dlxtp_1
+     - round 1, 520 / 790 / 520 / 790
+     - 1.218 / 1.704
+     - 1.134 / 1.625
+     - 1.250 / 1.754
+   * - dlxtp_1
+     - round 2, clock devices at the rails, 360 / 790 / 520 / 790, clock
+       pin pads joined in li1 (fails drc on a met1 neck of l)
+     - 1.125 / 1.000
+     - 1.113 / 0.943
+     - 1.154 / 1.000
+   * - dlxtp_1
+     - round 2, as above with s joined in li1 to the loop inverter (kept)
+     - 1.120 / 0.990
+     - 1.106 / 1.016
+     - 1.149 / 1.000
+   * - dlxtn_1
+     - first drawn, 360 / 460 / 360 / 790
+     - 1.189 / 1.252
+     - not run
+     - not run
+   * - dlxtn_1
+     - round 1, 360 / 790 / 360 / 550, loop inverter in the main strip
+     - 0.829 / 0.870
+     - 0.958 / 1.018
+     - 0.785 / 0.824
+   * - dlxtn_1
+     - round 2, clock devices at the rails, 360 / 790 / 520 / 790 (kept)
+     - 0.782 / 0.649
+     - 0.854 / 0.755
+     - 0.778 / 0.779
+
+In the kept dlxtp_1, s rises as soon as the kit's (191 against 190 ps after
+the opening edge at tt), and the loss lies in the loop and output inverters
+(188 against 147 ps). Halving the extracted capacitance of s and l in the
+netlist alone reads 0.988, so the next step is shorter wiring of l, which the
+cell router cannot give while it checks only the spacing between different
+nets and not a neck within one net. The first round also tried D straight
+into the clocked inverter with Q driven from s, which read 0.996 for
+clock-to-Q but 4.5 times the kit's window, because a D edge near the closing
+edge then moves Q by more than 10 % of the supply.
+

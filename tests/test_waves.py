@@ -103,3 +103,11 @@ def test_ratio_and_report_refuse_bad_values(capsys):
         report.add("delay_ps", 1.0)
     with pytest.raises(MeasureError):
         report.add("other", float("inf"))
+
+
+def test_excursion_ignores_rounding_at_a_crossing():
+    wave = pulse("g", [(0, 0), (1, 1), (5, 1), (6, 0)])
+    start = crossing(wave, 0.5, "rise")
+    print("a span that starts on the interpolated crossing of a clean pulse")
+    assert excursion(wave, 0.5, "below", start, 5.5) == 0.0
+    assert excursion(wave, 0.5, "below", start - 0.01, 5.5) == pytest.approx(0.01)

@@ -4,7 +4,9 @@ dlxtp_1
 dlxtp_1 is a static latch, transparent while GATE is high. While it is open Q
 follows D, and while it is shut Q holds the value D had when GATE went
 low. It takes the place of the kit's sky130_fd_sc_hd__dlxtp_1 in 14.232 um2, against
-15.014 um2 for the kit's cell.
+15.014 um2 for the kit's cell. Extracted, it meets the window limit at tt and
+ff, but its clock-to-Q is longer than the kit's at every corner (see "After
+extraction").
 
 Circuit
 -------
@@ -29,36 +31,41 @@ phase that the pin does not carry.
    * - clock inverter
      - the second clock phase
      - 2
-     - 0.42
+     - 0.52
      - 0.79
    * - input inverter
      - db = not D
      - 2
-     - 0.42
-     - 0.55
+     - 0.36
+     - 0.79
    * - clocked input inverter
      - drives s = not db while open
      - 4
-     - 0.42
-     - 0.55
+     - 0.36
+     - 0.79
    * - clocked feedback inverter
      - holds s from l while shut
      - 4
-     - 0.42
-     - 0.55
+     - 0.36
+     - 0.79
    * - loop inverter
      - l = not s
      - 2
-     - 0.42
-     - 0.55
+     - 0.36
+     - 0.79
    * - output inverter
      - Q = not l
      - 2
-     - 0.42
+     - 0.52
      - 0.79
 
-In both clocked inverters the data device sits at the rail and the clock
-device at s. GATE itself drives the clocked input inverter's nfet and the feedback inverter's pfet, and the clock inverter's output gn drives the other two clock devices.
+In both clocked inverters the clock device sits at the rail and the data
+device at s, so the two data devices of each side share one contact of s.
+GATE itself drives the clocked input inverter's nfet and the feedback
+inverter's pfet, and the clock inverter's output gn drives the other two
+clock devices. The 0.36 um nfets are sky130_fd_pr__special_nfet_01v8, as
+the kit names fingers under 0.42 um, and the other two nfets are
+sky130_fd_pr__nfet_01v8. Every pfet is sky130_fd_pr__pfet_01v8_hvt.
 
 Ports
 -----
@@ -99,7 +106,12 @@ The functional model in verilog/dlxtp_1.v is a level-sensitive latch.
 Schematic probe
 ---------------
 
-The widths in schematics/dlxtp_1.cdl were chosen by comparing the latch with
+The figures in this section belong to the first drawn circuit (clock devices
+next to s, nfets 0.42 um, pfets 0.55 um in the main strip and 0.79 um in the
+short strip) and were measured at schematic level without junction or wiring
+capacitance.
+
+The widths of the first drawn circuit were chosen by comparing the latch with
 the kit's sky130_fd_sc_hd__dlxtp_1 in the latch probe. You run it with::
 
     make -C benches/probes -j6 latch_window latch_write
@@ -114,7 +126,8 @@ build/probes/latch_window_dlxtp_1_<corner>.log and
 build/probes/latch_write_dlxtp_1_<corner>.log. A run fails if ngspice reports
 an error, if a figure is missing or is not a number, if the bounds of a search
 do not bracket its edge, or if one of the checks below does not pass. The
-output of a failed run is kept in the .part file.
+output of a failed run is kept in the .part file. The probe reads the current
+CDL, so a run today measures the redrawn sizes.
 
 Sizes
 ~~~~~
@@ -385,25 +398,91 @@ the kit's at 0.48 um and exceeds it at 0.45 um. The chosen sizes keep every
 ratio at or below 0.97.
 
 Note that these are schematic-level figures. Neither the CDL nor the kit's
-SPICE netlist carries diffusion areas or wiring capacitance, and the windows
-of a few picoseconds must be checked again on the extracted cell.
+SPICE netlist carries diffusion areas or wiring capacitance. The figures of
+the extracted cell are under "After extraction" below.
 
 Layout
 ------
 
-The cell is 13 sites wide, 5.98 x 2.38 um. From the left, one strip of shared
-diffusion holds the input inverter, both clocked inverters and the loop inverter, and after a break of one gate pitch a second strip holds the clock inverter and the output inverter. The layout module is monopitch/layout/cells/dlxtp_1.py,
-which dlxtp_1 and dlxtn_1 share with their own clock nets and widths.
+The cell is 13 sites wide, 5.98 x 2.38 um, with one row of 11 gate slots at a
+pitch of 0.48 um. From the left, the main strip of shared diffusion holds the
+input inverter, both clocked inverters and the loop inverter in slots 0 to 7.
+Slot 8 is empty, and the short strip holds the clock inverter and the output
+inverter in slots 9 and 10. The layout module is
+monopitch/layout/cells/dlxtp_1.py, whose plan dlxtn_1 shares with its own
+clock nets.
 
-Each clocked inverter takes one clock phase on its n side and the other on its
-p side, and the gate contacts sit in one row between the diffusions, so they
-cannot be staggered. The clock device of each side therefore has a gate of its
-own that crosses only its own diffusion, while the other side's diffusion runs
-past it as a plain source or drain. The two gates of the phase that is high
-while the latch is open sit side by side and are joined in li1 in the row of
-gate contacts. The two gates of the other phase are joined in li1 below the p
-contacts. The remaining nets are routed by the grid router of
-monopitch/layout/rowplan.py on the free met1 tracks and met2.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 14 50
+
+   * - slot
+     - gate
+     - crosses
+     - devices
+   * - 0
+     - D
+     - n and p
+     - input inverter
+   * - 1
+     - GATE
+     - n
+     - clock nfet of the clocked input inverter
+   * - 2
+     - gn
+     - p
+     - clock pfet of the clocked input inverter
+   * - 3
+     - db
+     - n and p
+     - data devices of the clocked input inverter
+   * - 4
+     - l
+     - n and p
+     - data devices of the clocked feedback inverter
+   * - 5
+     - gn
+     - n
+     - clock nfet of the clocked feedback inverter
+   * - 6
+     - GATE
+     - p
+     - clock pfet of the clocked feedback inverter
+   * - 7
+     - s
+     - n and p
+     - loop inverter
+   * - 8
+     - none
+     -
+     - break between the strips
+   * - 9
+     - GATE
+     - n and p
+     - clock inverter
+   * - 10
+     - l
+     - n and p
+     - output inverter
+
+A clocked inverter takes opposite clock nets on its n and p sides, and the gate
+contacts sit in one row between the diffusions, so they cannot be staggered.
+Each clock device therefore has a gate of its own that crosses only its own
+strip, and the other strip runs past that slot as the series node n1 (slot 2)
+or p2 (slot 5) or as a supply (slots 1 and 6). The clock devices sit next to
+the supplies and the data devices next to s, so s is one contact between slots
+3 and 4 on each strip, shared by the two data devices.
+
+In li1, a wire across the row of gate contacts joins the n and p contacts of
+db at the left end of the main strip, of l at its right end and of Q at the
+right end of the short strip. A jumper along the band below the p contacts
+joins the p contact of s to the gate of the loop inverter at slot 7. The clock
+nets GATE and gn, db, l and the n contact of s are routed by the grid
+router of monopitch/layout/rowplan.py on the free met1 tracks and met2, in the
+order GATE, db, gn. The gate pads of each net land on a single met1 track, track 2
+for D, s and gn and track 3 for db, l and GATE, because no route order
+settles when both tracks are open to every net. The clock pads are not joined
+in li1 (see "After extraction").
 
 .. list-table::
    :header-rows: 1
@@ -422,6 +501,65 @@ monopitch/layout/rowplan.py on the free met1 tracks and met2.
      - 5.75
      - crossing of the output inverter's n and p contacts
 
-``signoff run signoff/monopitch.toml`` finds no violation in drc, abutment,
-lvs, lef, original and logic for the cell, and measures 14.232 um2 and
-9.46 fF of wiring. The area is within its goal of 15.014 um2.
+A sign-off run of drc, lvs, pex, lef, abutment, original and logic passes for
+the redrawn cell. Its area of 14.232 um2 is within its goal of 15.014 um2.
+
+After extraction
+----------------
+
+The latch spec bench (doc/benches.rst) measures the cell extracted with
+resistance and capacitance against the kit's sky130_fd_sc_hd__dlxtp_1
+extracted with capacitance only. doc/spec.rst holds the figures of the last
+sign-off run at the three corners. Each ratio is own over kit, and the limit of
+both is 1.0. The table gives the two ratios of each drawn circuit from the
+bench.
+
+.. list-table:: Clock-to-Q ratio / window ratio
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - circuit
+     - main strip n / p (um)
+     - short strip n / p (um)
+     - tt_027C_1v80
+     - ss_125C_1v60
+     - ff_n40C_1v95
+   * - first drawn, clock devices next to s
+     - 0.42 / 0.55
+     - 0.42 / 0.79
+     - 1.385 / 1.796
+     - 1.352 / 1.813
+     - 1.355 / 1.689
+   * - round 1, wider strips
+     - 0.52 / 0.79
+     - 0.52 / 0.79
+     - 1.218 / 1.704
+     - 1.134 / 1.625
+     - 1.250 / 1.754
+   * - round 2, clock devices at the rails (current)
+     - 0.36 / 0.79
+     - 0.52 / 0.79
+     - 1.120 / 0.990
+     - 1.106 / 1.016
+     - 1.149 / 1.000
+
+The wider strips of round 1 left both ratios above the limit at every corner,
+because s and l each carried about 2 fF of wiring against the kit's 1 fF. With the clock devices at the rails s is one contact,
+and the window comes down to the kit's. dlxtp_1 now meets the window limit at
+tt and ff, misses it at ss by 1.6 % and misses the clock-to-Q limit by 11 to
+15 %.
+
+A stage probe at tt on the current widths shows s rising as early as in the
+kit's latch (191 against 190 ps after the opening edge). The loss lies in the
+loop and output inverters after s, which take 188 ps against the kit's 147 ps.
+l carries about 2.1 fF of wiring against the kit's 1.1 fF, and the output pfet is
+0.79 um wide against the kit's 1.0 um. Halving the extracted capacitance of s
+and l in the netlist alone, with the layout unchanged, reads a clock-to-Q ratio
+of 0.988 at tt, so shorter wiring of l is the next step. A variant that joined
+the clock pin's pads in li1 read a window ratio of 0.943 at ss, but every route
+order left a met1 neck 80 nm wide on l, which fails drc. The cell router checks
+only the spacing between different nets and cannot see a neck within one net,
+so that variant was not kept.
+
+Every attempt of both rounds is listed under finding E4 of
+doc/design_review.rst.

@@ -97,8 +97,11 @@ def excursion(wave, level, side, start, stop):
     sign = 1 if side == "above" else -1
     points = wave.span(start, stop)
     longest, entered = 0.0, None
+
+    # Take a point within a nanovolt of the level as on it, because a span that starts at an
+    # interpolated crossing would otherwise count rounding as an excursion.
     for index, (t1, v1) in enumerate(points):
-        beyond = sign * (v1 - level) > 0
+        beyond = sign * (v1 - level) > 1e-9
         if index == 0:
             entered = t1 if beyond else None
             continue
