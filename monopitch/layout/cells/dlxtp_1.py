@@ -36,6 +36,14 @@ class Latch:
         return self.open_low if self.pin == self.open_high else self.open_high
 
 
+def stage_strips(first_out, last_out, widths):
+    """The n and p strips of slots 0 to 7, which both stages give the same nodes."""
+    return [
+        Strip("n", 0, [first_out, "VGND", "n1", "s", "n2", "VGND", last_out], widths[0], cross=("np", "np")),
+        Strip("p", 0, [first_out, "VPWR", "p1", "s", "p2", "VPWR", last_out], widths[1], cross=("np", "np")),
+    ]
+
+
 def clocked_stage(start, first, data, high, low, loop, last, widths):
     """Slots 0 to 7 of a static latch that starts at start: gates, one-sided slots, strips, joins and jumpers.
 
@@ -48,10 +56,7 @@ def clocked_stage(start, first, data, high, low, loop, last, widths):
     (first_gate, first_out), (last_gate, last_out) = first, last
     gates = [first_gate, data, low, high, high, low, loop, last_gate]
     sides = {2: "p", 3: "n", 4: "p", 5: "n"}
-    strips = [
-        Strip("n", 0, [first_out, "VGND", "n1", "s", "n2", "VGND", last_out], widths[0], cross=("np", "np")),
-        Strip("p", 0, [first_out, "VPWR", "p1", "s", "p2", "VPWR", last_out], widths[1], cross=("np", "np")),
-    ]
+    strips = stage_strips(first_out, last_out, widths)
     slots = [rp.slot_x(start, slot) for slot in range(6)]
     return gates, sides, strips, [(slots[3], slots[4])], [(low, [slots[2], slots[5]])]
 
@@ -66,10 +71,7 @@ def outer_clocked_stage(start, first, data, high, low, loop, last, widths):
     (first_gate, first_out), (last_gate, last_out) = first, last
     gates = [first_gate, high, low, data, loop, low, high, last_gate]
     sides = {1: "n", 2: "p", 5: "n", 6: "p"}
-    strips = [
-        Strip("n", 0, [first_out, "VGND", "n1", "s", "n2", "VGND", last_out], widths[0], cross=("np", "np")),
-        Strip("p", 0, [first_out, "VPWR", "p1", "s", "p2", "VPWR", last_out], widths[1], cross=("np", "np")),
-    ]
+    strips = stage_strips(first_out, last_out, widths)
     return gates, sides, strips
 
 
