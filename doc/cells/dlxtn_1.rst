@@ -2,8 +2,8 @@ dlxtn_1
 =======
 
 dlxtn_1 is a static latch, transparent while GATE_N is low. While it is open Q
-follows D, and while it is shut Q holds the value D had when GATE_N went
-high. It takes the place of the kit's sky130_fd_sc_hd__dlxtn_1 in 14.232 um2, against
+follows D, and while it is shut Q holds the value D had when GATE_N went high.
+It takes the place of the kit's sky130_fd_sc_hd__dlxtn_1 in 14.232 um2, against
 15.014 um2 for the kit's cell. Extracted, it meets both latch limits at all
 three corners (see "After extraction").
 
@@ -13,8 +13,8 @@ Circuit
 The schematic is the CDL in schematics/dlxtn_1.cdl. It has 16 transistors, all
 0.15 um long and each one finger. D passes an input inverter (db) and a clocked
 inverter into the storage node s. A loop inverter on s drives both the clocked
-feedback inverter and the output inverter, and the output inverter drives Q.
-Q is therefore outside the storage loop, so a load or a spike on Q cannot
+feedback inverter and the output inverter, and the output inverter drives Q. Q
+is therefore outside the storage loop, so a load or a spike on Q cannot
 overwrite s, and Q has the polarity of D. One clock inverter gives the clock
 phase that the pin does not carry.
 
@@ -58,13 +58,13 @@ phase that the pin does not carry.
      - 0.52
      - 0.79
 
-In both clocked inverters the clock device sits at the rail and the data
-device at s, so the two data devices of each side share one contact of s.
-GATE_N itself drives the clocked input inverter's pfet and the feedback
-inverter's nfet, and the clock inverter's output g drives the other two
-clock devices. The 0.36 um nfets are sky130_fd_pr__special_nfet_01v8, as
-the kit names fingers under 0.42 um, and the other two nfets are
-sky130_fd_pr__nfet_01v8. Every pfet is sky130_fd_pr__pfet_01v8_hvt.
+In both clocked inverters the clock device sits at the rail and the data device
+at s, so the two data devices of each side share one contact of s. GATE_N
+itself drives the clocked input inverter's pfet and the feedback inverter's
+nfet, and the clock inverter's output g drives the other two clock devices. The
+0.36 um nfets are sky130_fd_pr__special_nfet_01v8, as the kit names fingers
+under 0.42 um, and the other two nfets are sky130_fd_pr__nfet_01v8. Every pfet
+is sky130_fd_pr__pfet_01v8_hvt.
 
 Ports
 -----
@@ -440,7 +440,7 @@ monopitch/layout/cells/dlxtp_1.py with its own clock nets.
 
    * - slot
      - gate
-     - crosses
+     - strips crossed
      - devices
    * - 0
      - D
@@ -475,7 +475,7 @@ monopitch/layout/cells/dlxtp_1.py with its own clock nets.
      - n and p
      - loop inverter
    * - 8
-     - none
+     - empty
      -
      - break between the strips
    * - 9
@@ -495,16 +495,16 @@ or p2 (slot 5) or as a supply (slots 1 and 6). The clock devices sit next to
 the supplies and the data devices next to s, so s is one contact between slots
 3 and 4 on each strip, shared by the two data devices.
 
-In li1, a wire across the row of gate contacts joins the n and p contacts of
-db at the left end of the main strip, of l at its right end and of Q at the
-right end of the short strip. A jumper along the band below the p contacts
-joins the p contact of s to the gate of the loop inverter at slot 7. The clock
-nets GATE_N and g, db, l and the n contact of s are routed by the grid
-router of monopitch/layout/rowplan.py on the free met1 tracks and met2, in the
-order s, db, l. The gate pads of each net land on a single met1 track, track 2
-for D, s and g and track 3 for db, l and GATE_N, because no route order
-settles when both tracks are open to every net. The clock pads are not joined
-in li1 (see "After extraction").
+In li1, a wire across the row of gate contacts joins the n and p contacts of db
+at the left end of the main strip, of l at its right end and of Q at the right
+end of the short strip. A jumper along the band below the p contacts joins the
+p contact of s to the gate of the loop inverter at slot 7. The clock nets
+GATE_N and g, db, l and the n contact of s are routed by the grid router of
+monopitch/layout/rowplan.py on the free met1 tracks and met2, in the order s,
+db, l. The gate pads of each net land on a single met1 track, track 2 for D, s
+and g and track 3 for db, l and GATE_N, because no route order settles when
+both tracks are open to every net. The clock pads are not joined in li1, for
+the reason given under "After extraction" in doc/cells/dlxtp_1.rst.
 
 .. list-table::
    :header-rows: 1
@@ -530,11 +530,11 @@ After extraction
 ----------------
 
 The latch spec bench (doc/benches.rst) measures the cell extracted with
-resistance and capacitance against the kit's sky130_fd_sc_hd__dlxtn_1
-extracted with capacitance only. doc/spec.rst holds the figures of the last
-sign-off run at the three corners. Each ratio is own over kit, and the limit of
-both is 1.0. The table gives the two ratios of each drawn circuit from the
-bench. The first drawn circuit was run at tt only.
+resistance and capacitance against the kit's sky130_fd_sc_hd__dlxtn_1 extracted
+with capacitance only. doc/spec.rst holds the figures of the last sign-off run
+at the three corners. Each ratio is own over kit, and the limit of each is 1.0.
+The table gives the two ratios of each drawn circuit from the bench. The first
+drawn circuit was run at tt only.
 
 .. list-table:: Clock-to-Q ratio / window ratio
    :header-rows: 1
@@ -565,11 +565,11 @@ bench. The first drawn circuit was run at tt only.
      - 0.854 / 0.755
      - 0.778 / 0.779
 
-Moving the loop inverter into the main strip cut the wiring of l from
-2.93 to 2.00 fF and that of s from 2.57 to 1.67 fF, but the window still
-missed the limit at ss by 1.8 %. With the clock devices at the rails, as in
-dlxtp_1, s is one contact, and dlxtn_1 meets both limits at all three corners.
-Its worst ratios are 0.854 for clock-to-Q and 0.779 for the window.
+Moving the loop inverter into the main strip cut the wiring of l from 2.93 to
+2.00 fF and that of s from 2.57 to 1.67 fF, but the window still missed the
+limit at ss by 1.8 %. With the clock devices at the rails, as in dlxtp_1, s is
+one contact, and dlxtn_1 meets both limits at all three corners. Its worst
+ratios are 0.854 for clock-to-Q (ss) and 0.779 for the window (ff).
 
 Every attempt of both rounds is listed under finding E4 of
 doc/design_review.rst.

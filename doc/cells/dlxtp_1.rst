@@ -2,8 +2,8 @@ dlxtp_1
 =======
 
 dlxtp_1 is a static latch, transparent while GATE is high. While it is open Q
-follows D, and while it is shut Q holds the value D had when GATE went
-low. It takes the place of the kit's sky130_fd_sc_hd__dlxtp_1 in 14.232 um2, against
+follows D, and while it is shut Q holds the value D had when GATE went low. It
+takes the place of the kit's sky130_fd_sc_hd__dlxtp_1 in 14.232 um2, against
 15.014 um2 for the kit's cell. Extracted, it meets the window limit at tt and
 ff, but its clock-to-Q is longer than the kit's at every corner (see "After
 extraction").
@@ -14,8 +14,8 @@ Circuit
 The schematic is the CDL in schematics/dlxtp_1.cdl. It has 16 transistors, all
 0.15 um long and each one finger. D passes an input inverter (db) and a clocked
 inverter into the storage node s. A loop inverter on s drives both the clocked
-feedback inverter and the output inverter, and the output inverter drives Q.
-Q is therefore outside the storage loop, so a load or a spike on Q cannot
+feedback inverter and the output inverter, and the output inverter drives Q. Q
+is therefore outside the storage loop, so a load or a spike on Q cannot
 overwrite s, and Q has the polarity of D. One clock inverter gives the clock
 phase that the pin does not carry.
 
@@ -59,13 +59,13 @@ phase that the pin does not carry.
      - 0.52
      - 0.79
 
-In both clocked inverters the clock device sits at the rail and the data
-device at s, so the two data devices of each side share one contact of s.
-GATE itself drives the clocked input inverter's nfet and the feedback
-inverter's pfet, and the clock inverter's output gn drives the other two
-clock devices. The 0.36 um nfets are sky130_fd_pr__special_nfet_01v8, as
-the kit names fingers under 0.42 um, and the other two nfets are
-sky130_fd_pr__nfet_01v8. Every pfet is sky130_fd_pr__pfet_01v8_hvt.
+In both clocked inverters the clock device sits at the rail and the data device
+at s, so the two data devices of each side share one contact of s. GATE itself
+drives the clocked input inverter's nfet and the feedback inverter's pfet, and
+the clock inverter's output gn drives the other two clock devices. The 0.36 um
+nfets are sky130_fd_pr__special_nfet_01v8, as the kit names fingers under 0.42
+um, and the other two nfets are sky130_fd_pr__nfet_01v8. Every pfet is
+sky130_fd_pr__pfet_01v8_hvt.
 
 Ports
 -----
@@ -409,8 +409,8 @@ pitch of 0.48 um. From the left, the main strip of shared diffusion holds the
 input inverter, both clocked inverters and the loop inverter in slots 0 to 7.
 Slot 8 is empty, and the short strip holds the clock inverter and the output
 inverter in slots 9 and 10. The layout module is
-monopitch/layout/cells/dlxtp_1.py, whose plan dlxtn_1 shares with its own
-clock nets.
+monopitch/layout/cells/dlxtp_1.py, whose plan dlxtn_1 shares with its own clock
+nets.
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +418,7 @@ clock nets.
 
    * - slot
      - gate
-     - crosses
+     - strips crossed
      - devices
    * - 0
      - D
@@ -453,7 +453,7 @@ clock nets.
      - n and p
      - loop inverter
    * - 8
-     - none
+     - empty
      -
      - break between the strips
    * - 9
@@ -473,16 +473,16 @@ or p2 (slot 5) or as a supply (slots 1 and 6). The clock devices sit next to
 the supplies and the data devices next to s, so s is one contact between slots
 3 and 4 on each strip, shared by the two data devices.
 
-In li1, a wire across the row of gate contacts joins the n and p contacts of
-db at the left end of the main strip, of l at its right end and of Q at the
-right end of the short strip. A jumper along the band below the p contacts
-joins the p contact of s to the gate of the loop inverter at slot 7. The clock
-nets GATE and gn, db, l and the n contact of s are routed by the grid
-router of monopitch/layout/rowplan.py on the free met1 tracks and met2, in the
-order GATE, db, gn. The gate pads of each net land on a single met1 track, track 2
-for D, s and gn and track 3 for db, l and GATE, because no route order
-settles when both tracks are open to every net. The clock pads are not joined
-in li1 (see "After extraction").
+In li1, a wire across the row of gate contacts joins the n and p contacts of db
+at the left end of the main strip, of l at its right end and of Q at the right
+end of the short strip. A jumper along the band below the p contacts joins the
+p contact of s to the gate of the loop inverter at slot 7. The clock nets GATE
+and gn, db, l and the n contact of s are routed by the grid router of
+monopitch/layout/rowplan.py on the free met1 tracks and met2, in the order
+GATE, db, gn. The gate pads of each net land on a single met1 track, track 2
+for D, s and gn and track 3 for db, l and GATE, because no route order settles
+when both tracks are open to every net. The clock pads are not joined in li1
+(see "After extraction").
 
 .. list-table::
    :header-rows: 1
@@ -508,11 +508,10 @@ After extraction
 ----------------
 
 The latch spec bench (doc/benches.rst) measures the cell extracted with
-resistance and capacitance against the kit's sky130_fd_sc_hd__dlxtp_1
-extracted with capacitance only. doc/spec.rst holds the figures of the last
-sign-off run at the three corners. Each ratio is own over kit, and the limit of
-both is 1.0. The table gives the two ratios of each drawn circuit from the
-bench.
+resistance and capacitance against the kit's sky130_fd_sc_hd__dlxtp_1 extracted
+with capacitance only. doc/spec.rst holds the figures of the last sign-off run
+at the three corners. Each ratio is own over kit, and the limit of each is 1.0.
+The table gives the two ratios of each drawn circuit from the bench.
 
 .. list-table:: Clock-to-Q ratio / window ratio
    :header-rows: 1
@@ -544,22 +543,22 @@ bench.
      - 1.149 / 1.000
 
 The wider strips of round 1 left both ratios above the limit at every corner,
-because s and l each carried about 2 fF of wiring against the kit's 1 fF. With the clock devices at the rails s is one contact,
-and the window comes down to the kit's. dlxtp_1 now meets the window limit at
-tt and ff, misses it at ss by 1.6 % and misses the clock-to-Q limit by 11 to
-15 %.
+because s and l each carried about 2 fF of wiring against the kit's 1 fF. With
+the clock devices at the rails s is one contact, and the window comes down to
+the kit's. dlxtp_1 now meets the window limit at tt and ff, misses it at ss by
+1.6 % and misses the clock-to-Q limit by 11 to 15 %.
 
 A stage probe at tt on the current widths shows s rising as early as in the
 kit's latch (191 against 190 ps after the opening edge). The loss lies in the
 loop and output inverters after s, which take 188 ps against the kit's 147 ps.
-l carries about 2.1 fF of wiring against the kit's 1.1 fF, and the output pfet is
-0.79 um wide against the kit's 1.0 um. Halving the extracted capacitance of s
-and l in the netlist alone, with the layout unchanged, reads a clock-to-Q ratio
-of 0.988 at tt, so shorter wiring of l is the next step. A variant that joined
-the clock pin's pads in li1 read a window ratio of 0.943 at ss, but every route
-order left a met1 neck 80 nm wide on l, which fails drc. The cell router checks
-only the spacing between different nets and cannot see a neck within one net,
-so that variant was not kept.
+l carries about 2.1 fF of wiring against the kit's 1.1 fF, and the output pfet
+is 0.79 um wide against the kit's 1.0 um. Halving the extracted capacitance of
+s and l in the netlist alone, with the layout unchanged, reads a clock-to-Q
+ratio of 0.988 at tt, so shorter wiring of l is the next step. A variant that
+joined the clock pin's pads in li1 read a window ratio of 0.943 at ss, but
+every route order left a met1 neck 80 nm wide on l, which fails drc. The cell
+router checks only the spacing between different nets and cannot see a neck
+within one net, so that variant was not kept.
 
 Every attempt of both rounds is listed under finding E4 of
 doc/design_review.rst.
