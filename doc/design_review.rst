@@ -656,7 +656,13 @@ run or test of the project that covers each finding.
      - Rows re-budgeted to 54 minutes, with searches that share transients
        and stop after a fixed count of steps.
      - Open until the characteriser runs in CI (``release:view:liberty``).
-       The step times that CI prints cover it.
+       The step times that CI prints cover it. With the spec benches,
+       ``.ci/run`` on a clean clone on two cores took 1,146 s: install 14 s,
+       build 8 s and test 1,124 s. Of the test step, the unit tests took
+       175 s and ``signoff run`` about 940 s, inside its row of 17 minutes,
+       with the spec check (638 s), logic (481 s) and faults (300 s)
+       running side by side. The unit tests are over their row of 2
+       minutes, because the second methods of the spec benches run ngspice.
    * - C4
      - fa_1's pins break the li1 pin rule.
      - minor

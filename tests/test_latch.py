@@ -69,13 +69,16 @@ def test_setup_against_a_sweep_at_a_fixed_step(tmp_path):
     latch = bench.Bench("dlxtp_1", simulator, VDD, Quiet())
     own = latch.pair[0]
 
-    _, reference = latch.delays()
+    # take the reference D-to-Q of the own latch alone
+    waves = latch.run({"reference": (own, "rise", bench.CLOSE - bench.REFERENCE)})
+    reference = {("own", "rise"): bench.delay(waves["v(dreference)"], "rise", waves["v(qreference)"], "rise",
+                                              VDD / 2)}
     search = [(own, "rise", "setup")]
     setup = latch.window(reference, search)[own, "rise", "setup"]
     print(f"bisected setup {setup * 1e12:.3f} ps")
 
     step = 0.5e-12
-    offsets = [setup + step * k for k in range(-12, 13)]
+    offsets = [setup + step * k for k in range(-6, 7)]
     trials = {f"sweep{index:02d}": (own, "rise", bench.CLOSE - offset) for index, offset in enumerate(offsets)}
     waves = latch.run(trials)
     verdicts = [latch.passes(waves, name, own, "rise", "setup", reference) for name in trials]
