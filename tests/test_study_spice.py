@@ -47,3 +47,14 @@ def test_a_failed_run_fails(tmp_path, corner):
         simulator.transient("unprobed", "vpwr vpwr 0 {vdd}\nr1 vpwr 0 1k", 1e-10, ["v(nowhere)"])
     waves = simulator.transient("divider", "vpwr vpwr 0 {vdd}\nr1 vpwr mid 1k\nr2 mid 0 1k", 1e-10, ["v(mid)"])
     assert waves["v(mid)"].value[-1] == pytest.approx(CORNERS[corner][1] / 2)
+
+
+def test_ramps_are_centred_and_kept_apart():
+    from monopitch.study.spice import ramps
+    source = ramps("vd", "d", "0", [(1e-9, "{vdd}"), (2e-9, "0")])
+    print(source)
+    assert source == "vd d 0 pwl(0 0 9.5e-10 0 1.05e-09 {vdd} 1.95e-09 {vdd} 2.05e-09 0)"
+    with pytest.raises(SimulationError, match="ramp ahead of it"):
+        ramps("vd", "d", "0", [(1e-9, "{vdd}"), (1.09e-9, "0")])
+    with pytest.raises(SimulationError, match="run starts"):
+        ramps("vd", "d", "0", [(40e-12, "{vdd}")])

@@ -4,7 +4,7 @@ import sys
 
 from .figures import Report, checked, ratio, worse
 from .search import bisect_together, resolution
-from .spice import Ngspice, Setting, SimulationError, kit_netlist
+from .spice import RAMP, Ngspice, Setting, SimulationError, kit_netlist, ramps
 from .waves import MeasureError, Wave, crossing, crossings, delay, excursion, settled, transition
 
 # CLK of the hold and sweep runs, rising through half supply at a lead,
@@ -13,7 +13,6 @@ HOLD_LEAD = 1.2e-9
 SWEEP_LEAD = 0.2e-9
 HIGH = 1.4e-9
 TAIL = 0.6e-9
-RAMP = 100e-12
 LOAD = 5e-15
 STEP = 2e-12
 
@@ -34,10 +33,7 @@ def report(text):
 
 # stimulus and cells
 def clock_source(rise):
-    fall = rise + HIGH
-    points = [(0, "0"), (rise - RAMP / 2, "0"), (rise + RAMP / 2, "{vdd}"),
-              (fall - RAMP / 2, "{vdd}"), (fall + RAMP / 2, "0")]
-    return "vclk clk 0 pwl(" + " ".join(f"{time:.9g} {level}" for time, level in points) + ")"
+    return ramps("vclk", "clk", "0", [(rise, "{vdd}"), (rise + HIGH, "0")])
 
 
 def gate_source(name, edge, at):
@@ -45,10 +41,8 @@ def gate_source(name, edge, at):
     net = f"gate_{name}"
     if edge is None:
         return f"vgate_{name} {net} 0 {{vdd}}"
-    if at - RAMP / 2 <= 0:
-        raise SimulationError(f"GATE of {name} would ramp before the run starts, at {at:.4g} s")
     old, new = ("0", "{vdd}") if edge == "rise" else ("{vdd}", "0")
-    return f"vgate_{name} {net} 0 pwl(0 {old} {at - RAMP / 2:.9g} {old} {at + RAMP / 2:.9g} {new})"
+    return ramps(f"vgate_{name}", net, old, [(at, new)])
 
 
 def instance(side, name):

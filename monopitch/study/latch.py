@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from .figures import Report, ratio, worse
 from .search import bisect_together, resolution
-from .spice import Ngspice, Setting, SimulationError, kit_netlist
+from .spice import RAMP, Ngspice, Setting, SimulationError, kit_netlist, ramps
 from .waves import MeasureError, crossing, delay, settled
 
 # clock timing of every transient: open, shut, open again, close
@@ -15,7 +15,6 @@ OPEN = 1.2e-9
 CLOSE = 3.2e-9
 STOP = 5.5e-9
 LONG = 12e-9
-RAMP = 100e-12
 
 # D arrival of the reference D-to-Q run, before the closing edge
 REFERENCE = 1.6e-9
@@ -66,17 +65,13 @@ def latches(cell):
 def clock_source(open_level):
     """Clock open at the start, shut at SHUT, open at OPEN and closed at CLOSE."""
     on, off = ("{vdd}", "0") if open_level else ("0", "{vdd}")
-    points = [(0, on)]
-    for edge, level in ((SHUT, off), (OPEN, on), (CLOSE, off)):
-        points += [(edge - RAMP / 2, points[-1][1]), (edge + RAMP / 2, level)]
-    return "vclk clk 0 pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+    return ramps("vclk", "clk", on, [(SHUT, off), (OPEN, on), (CLOSE, off)])
 
 
 def data_source(name, edge, arrival):
     """D ramping from the old to the new value, crossing half supply at arrival."""
     old, new = ("0", "{vdd}") if edge == "rise" else ("{vdd}", "0")
-    return (f"v{name} d{name} 0 pwl(0 {old} {arrival - RAMP / 2:.6g} {old} "
-            f"{arrival + RAMP / 2:.6g} {new})")
+    return ramps(f"v{name}", f"d{name}", old, [(arrival, new)])
 
 
 def circuit(pair, trials, load=LOAD):

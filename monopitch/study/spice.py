@@ -87,6 +87,23 @@ def local_setting(corner, folder, netlist):
         "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(netlist)})
 
 
+RAMP = 100e-12
+
+
+def ramps(name, node, start, edges):
+    """A PWL source from a start level through rail-to-rail ramps of RAMP, each centred on its time.
+
+    Levels are words of the deck, such as 0 or {vdd}, and edges lists (time, new level) in order.
+    """
+    points = [(0.0, start)]
+    for time, level in edges:
+        if time - RAMP / 2 <= points[-1][0]:
+            ahead = "the run starts" if len(points) == 1 else "the ramp ahead of it ends"
+            raise SimulationError(f"{name}: the ramp at {time:.4g} s would start before {ahead}")
+        points += [(time - RAMP / 2, points[-1][1]), (time + RAMP / 2, level)]
+    return f"{name} {node} 0 pwl(" + " ".join(f"{time:.9g} {level}" for time, level in points) + ")"
+
+
 def kit_netlist(cell, folder=None):
     """The netlist that signoff extract wrote for one of the kit's cells."""
     path = (ROOT / "build" / "extracted" if folder is None else Path(folder)) / f"{cell}.spice"
