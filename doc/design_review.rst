@@ -151,7 +151,7 @@ netgen and KLayout runs.
      - A unit test that compares the sweep page with signoff/pending.
      - Partly closed. Every spec row binds at the three signoff corners in
        ``signoff run signoff/monopitch.toml``, where the spec check took
-       739 s on two cores in CI. The nine-point sweep and its
+       637 s on two cores in CI. The nine-point sweep and its
        test wait for ``make sweep`` (``release:study:sweep``).
    * - 11
      - Only one routed block can be signed off.
@@ -647,8 +647,8 @@ run or test of the project that covers each finding.
        drawn circuits read 1.796, 1.813 and 1.689 (dlxtp_1) and 1.252 at tt
        (dlxtn_1), so the schematic probe missed the diffusion and wiring
        capacitance. The redrawn latches (finding E4) read 0.990, 1.016 and
-       1.000 (dlxtp_1) and 0.649, 0.755 and 0.779 (dlxtn_1) at tt, ss and
-       ff (doc/spec.rst). dlxtp_window stays open at ss.
+       1.000 (dlxtp_1) and 0.656, 0.755 and 0.765 (dlxtn_1) at tt, ss and
+       ff in CI (doc/spec.rst). dlxtp_window stays open at ss.
    * - C3
      - The CI budget had no margin.
      - major
@@ -657,10 +657,10 @@ run or test of the project that covers each finding.
        and stop after a fixed count of steps.
      - Open until the characteriser runs in CI (``release:view:liberty``).
        The step times that CI prints cover it. With the spec benches,
-       ``.ci/run`` on a clean clone on two cores took 1,146 s: install 14 s,
-       build 8 s and test 1,124 s. Of the test step, the unit tests took
-       175 s and ``signoff run`` about 940 s, inside its row of 17 minutes,
-       with the spec check (638 s), logic (481 s) and faults (300 s)
+       ``.ci/run`` on a clean clone on two cores took 1,095 s: install 13 s,
+       build 8 s and test 1,074 s. Of the test step, the unit tests took
+       137 s and ``signoff run`` about 930 s, inside its row of 17 minutes,
+       with the spec check (637 s), logic (480 s) and faults (289 s)
        running side by side. The unit tests are over their row of 2
        minutes, because the second methods of the spec benches run ngspice.
    * - C4
