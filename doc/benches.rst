@@ -86,10 +86,19 @@ apart from the bench. These tests run in ``make test``.
        sides of half supply, from an operating point with a 0 V source on
        each device terminal, for two input states
      - tests/test_carry.py
-   * - latch setup
+   * - latch setup and hold
      - D swept at a fixed 0.5 ps step around the bisected setup of
-       dlxtp_1's rising D in one transient
+       dlxtp_1's rising D and the bisected hold of its falling D, each in
+       one transient
      - tests/test_latch.py
+   * - icg_1 hold
+     - GATE swept at a fixed 1 ps step around the bisected hold of a
+       falling GATE in one transient
+     - tests/test_icg.py
+   * - corner header of the tests
+     - the .param and .include lines of the corner's section of the kit's
+       sky130.lib.spice, at each corner
+     - tests/test_study_spice.py
    * - glitch width
      - a hand count of a stored GCLK runt, and the bench's measure on a
        fresh run of the same stimulus

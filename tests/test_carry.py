@@ -4,13 +4,12 @@ import math
 import os
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
 from monopitch.study import carry
-from monopitch.study.spice import Ngspice, Setting, kit_netlist
+from monopitch.study.spice import Ngspice, Setting, kit_netlist, local_setting
 from monopitch.study.waves import MeasureError, Wave
 
 VDD = 1.8
@@ -246,36 +245,6 @@ def test_a_run_outside_signoff_fails(monkeypatch, capsys):
 
 
 # second methods at tt
-def model_lines(library, section):
-    """The lines of a section of the kit's model library, with its files named in full, as signoff writes them."""
-    found = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
-    if not found:
-        pytest.fail(f"{library} has no section {section}")
-    lines = []
-    for line in found[1].split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            lines += model_lines(library.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            lines.append(f".include {library.parent / words[1]}")
-        elif line.startswith("."):
-            lines.append(line)
-    return lines
-
-
-def tt_header(folder):
-    """header.spice of tt_027C_1v80 with the lines that signoff sim gives a command bench."""
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set, so no corner header can be written")
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        pytest.fail(f"no model library {library}")
-    lines = ["* tt_027C_1v80", *model_lines(library, "tt"), ".option seed=1", ".temp 27", f".param vdd={VDD}"]
-    path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def extracted(cell):
     path = EXTRACTED / f"{cell}.spice"
     if not path.is_file():
@@ -284,8 +253,7 @@ def extracted(cell):
 
 
 def tt_setting(folder, cell):
-    folder.mkdir(parents=True, exist_ok=True)
-    return Setting("tt_027C_1v80", VDD, 27, folder, tt_header(folder), extracted(cell))
+    return local_setting("tt_027C_1v80", folder, extracted(cell))
 
 
 def run_deck(folder, name, text):
@@ -321,7 +289,7 @@ def second_deck(folder, cell):
                 for key, (cause, effect) in SECOND_MEASURES.items() for edge in ("rise", "fall")]
     return "\n".join([
         f"second deck of the {cell} and kit carry chains",
-        f".include {tt_header(folder)}",
+        f".include {local_setting('tt_027C_1v80', folder, extracted(cell)).header}",
         f".include {extracted(cell)}",
         f".include {extracted(carry.KIT)}",
         ".option gmin=1e-15 klu",
@@ -471,7 +439,8 @@ def test_leakage_against_the_off_devices(tmp_path, state):
     folder = tmp_path / "second"
     folder.mkdir()
     # Take branch currents to 10 fA, because the 0 V sources on every terminal leave no solution at 1 fA.
-    lines = [f"off devices of state {state}", f".include {tt_header(folder)}", ".option gmin=1e-15 abstol=1e-14 klu",
+    lines = [f"off devices of state {state}", f".include {local_setting('tt_027C_1v80', folder, extracted('dbfa_1')).header}",
+             ".option gmin=1e-15 abstol=1e-14 klu",
              f"vhi hi 0 {VDD}", f"vpd pd 0 {VDD}", f"vpk pk 0 {VDD}"]
     for parts in cells.values():
         for cell_lines, _, _ in parts:

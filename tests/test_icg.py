@@ -284,3 +284,27 @@ def write_runt(folder):
 
 if __name__ == "__main__":
     write_runt(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "icg_runt")
+
+
+def test_hold_against_a_sweep_at_a_fixed_step(tmp_path):
+    """icg_1's bisected hold of a falling GATE at tt against GATE swept at a 1 ps step in one run."""
+    netlist = ROOT / "build" / "extracted" / "icg_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no {netlist}: run make first")
+    clock = icg.Bench(local_setting("tt_027C_1v80", tmp_path, netlist))
+    found = clock.holds()["own", "fall"]
+    report(f"bisected hold of a falling GATE {found * 1e12:.3f} ps")
+
+    step = 1e-12
+    offsets = [found + step * k for k in range(-6, 7)]
+    rows = [("own", f"sweep{index:02d}", "fall", icg.HOLD_LEAD + offset) for index, offset in enumerate(offsets)]
+    waves = clock.transient("sweep", rows, icg.HOLD_LEAD)
+    rise, fall, _ = icg.clock_edges(waves["v(clk)"], VDD)
+    verdicts = [icg.as_old_enable(waves[f"v(gclk_{row[1]})"], VDD, "fall", rise, fall) for row in rows]
+    report("sweep: " + "".join("p" if verdict else "-" for verdict in verdicts))
+
+    # the earliest GATE edge with every later one keeping the old enable
+    first = next(index for index in range(len(verdicts)) if all(verdicts[index:]))
+    report(f"swept hold {offsets[first] * 1e12:.3f} ps")
+    assert first > 0, "the sweep must start on a failing offset"
+    assert abs(offsets[first] - found) <= step + icg.resolution(icg.HOLD_BOUND, -icg.HOLD_BOUND, icg.HOLD_STEPS)

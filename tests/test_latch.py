@@ -59,8 +59,9 @@ class Quiet:
         return value
 
 
-def test_setup_against_a_sweep_at_a_fixed_step(tmp_path):
-    """The bisected setup of dlxtp_1's rising D at tt against D swept at a 0.5 ps step in one run."""
+@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("hold", "fall")])
+def test_search_against_a_sweep_at_a_fixed_step(tmp_path, kind, edge):
+    """The bisected setup or hold of dlxtp_1 at tt against D swept at a 0.5 ps step in one run."""
     netlist = ROOT / "build" / "extracted" / "dlxtp_1.spice"
     if not netlist.is_file():
         pytest.fail("no build/extracted/dlxtp_1.spice: run make first")
@@ -70,25 +71,25 @@ def test_setup_against_a_sweep_at_a_fixed_step(tmp_path):
     own = latch.pair[0]
 
     # take the reference D-to-Q of the own latch alone
-    waves = latch.run({"reference": (own, "rise", bench.CLOSE - bench.REFERENCE)})
-    reference = {("own", "rise"): bench.delay(waves["v(dreference)"], "rise", waves["v(qreference)"], "rise",
-                                              VDD / 2)}
-    search = [(own, "rise", "setup")]
-    setup = latch.window(reference, search)[own, "rise", "setup"]
-    print(f"bisected setup {setup * 1e12:.3f} ps")
+    waves = latch.run({"reference": (own, edge, bench.CLOSE - bench.REFERENCE)})
+    reference = {("own", edge): bench.delay(waves["v(dreference)"], edge, waves["v(qreference)"], edge, VDD / 2)}
+    found = latch.window(reference, [(own, edge, kind)])[own, edge, kind]
+    print(f"bisected {kind} of D {edge} {found * 1e12:.3f} ps")
 
+    # Setup counts before the closing edge and hold after it, so both pass on the side of larger offsets.
     step = 0.5e-12
-    offsets = [setup + step * k for k in range(-6, 7)]
-    trials = {f"sweep{index:02d}": (own, "rise", bench.CLOSE - offset) for index, offset in enumerate(offsets)}
+    sign = -1 if kind == "setup" else 1
+    offsets = [found + step * k for k in range(-6, 7)]
+    trials = {f"sweep{index:02d}": (own, edge, bench.CLOSE + sign * offset) for index, offset in enumerate(offsets)}
     waves = latch.run(trials)
-    verdicts = [latch.passes(waves, name, own, "rise", "setup", reference) for name in trials]
+    verdicts = [latch.passes(waves, name, own, edge, kind, reference) for name in trials]
     print("sweep: " + "".join("p" if verdict else "-" for verdict in verdicts))
 
-    # the least passing offset with every later one passing
+    # the least passing offset with every larger one passing
     first = next(index for index in range(len(verdicts)) if all(verdicts[index:]))
     swept = offsets[first]
-    print(f"swept setup {swept * 1e12:.3f} ps")
-    assert abs(swept - setup) <= step + bench.resolution(bench.BOUND, -bench.BOUND, bench.STEPS)
+    print(f"swept {kind} {swept * 1e12:.3f} ps")
+    assert abs(swept - found) <= step + bench.resolution(bench.BOUND, -bench.BOUND, bench.STEPS)
     assert first > 0, "the sweep must start on a failing offset"
 
 

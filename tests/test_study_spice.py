@@ -1,10 +1,15 @@
 """ngspice runs of the spec benches"""
 
+import os
+import re
+from pathlib import Path
+
 import pytest
 
-from monopitch.study.spice import CORNERS, Ngspice, SimulationError, Setting, header, kit_netlist, local_setting, read_table
+from monopitch.study.spice import (CORNERS, Ngspice, SimulationError, Setting, header, kit_netlist, local_setting,
+                                   ramps, read_table)
 
-CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases" / "study"
+CASES = Path(__file__).resolve().parent / "cases" / "study"
 
 
 def test_table_reads_columns_by_name(tmp_path):
@@ -50,7 +55,6 @@ def test_a_failed_run_fails(tmp_path, corner):
 
 
 def test_ramps_are_centred_and_kept_apart():
-    from monopitch.study.spice import ramps
     source = ramps("vd", "d", "0", [(1e-9, "{vdd}"), (2e-9, "0")])
     print(source)
     assert source == "vd d 0 pwl(0 0 9.5e-10 0 1.05e-09 {vdd} 1.95e-09 {vdd} 2.05e-09 0)"
@@ -58,3 +62,37 @@ def test_ramps_are_centred_and_kept_apart():
         ramps("vd", "d", "0", [(1e-9, "{vdd}"), (1.09e-9, "0")])
     with pytest.raises(SimulationError, match="run starts"):
         ramps("vd", "d", "0", [(40e-12, "{vdd}")])
+
+
+def library_lines(library, section):
+    """The .param and .include lines of a section of the kit's model library, its files named in full."""
+    found = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if not found:
+        pytest.fail(f"{library} has no section {section}")
+    lines = []
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            lines += library_lines(library.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            lines.append(f".include {library.parent / words[1]}")
+        elif line.startswith(".param"):
+            lines.append(line.strip())
+    return lines
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_header_holds_the_library_section(corner):
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    process, vdd, temp = CORNERS[corner]
+    expected = library_lines(library, process) + [f".param vdd={vdd}"]
+    lines = [line for line in header(corner).splitlines() if line.startswith((".param", ".include"))]
+    print(f"{corner}: {len(lines)} lines against the {process} section of {library.name}")
+    assert lines == expected
+    assert f".temp {temp}" in header(corner)
+
+
+def test_header_needs_the_kit_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT"):
+        header("tt_027C_1v80")

@@ -4,7 +4,7 @@ import sys
 import time
 
 from .figures import Report, checked, ratio, worse
-from .spice import Ngspice, Setting, SimulationError, kit_netlist
+from .spice import RAMP, Ngspice, Setting, SimulationError, kit_netlist, ramps
 from .waves import MeasureError, delay
 
 KIT = "sky130_fd_sc_hd__fa_1"
@@ -17,7 +17,6 @@ NAMES = {"dbfa_1": "dbfa", "fa_1": "fa"}
 EDGES = ("rise", "fall")
 OWN_STAGES = 3
 KIT_STAGES = 6
-RAMP = 100e-12
 LOAD = "5f"
 
 # Leave 2.8 ns for the carry to rise and 5 ns to fall, because the six kit stages take 2.3 ns and 4 ns to settle
@@ -68,9 +67,8 @@ def chain(cell, prefix, stages):
 def chains(cell):
     """Own chain (carries o1 to o3) and the kit's (k1 to k6) on one carry in, which rises at RISE_AT and falls at
     FALL_AT."""
-    ramp = (f"pwl(0 0 {RISE_AT:.6g} 0 {RISE_AT + RAMP:.6g} {{vdd}} {FALL_AT:.6g} {{vdd}}"
-            f" {FALL_AT + RAMP:.6g} 0)")
-    lines = ["* supplies and carry in", "vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0", f"vcin cin 0 {ramp}", "",
+    carry_in = ramps("vcin", "cin", "0", [(RISE_AT + RAMP / 2, "{vdd}"), (FALL_AT + RAMP / 2, "0")])
+    lines = ["* supplies and carry in", "vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0", carry_in, "",
              f"* {OWN_STAGES} {cell} in propagate", *chain(cell, "o", OWN_STAGES), "",
              f"* {KIT_STAGES} {KIT} in propagate", *chain(KIT, "k", KIT_STAGES)]
     return "\n".join(lines) + "\n"

@@ -60,7 +60,9 @@ def header(corner):
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner}")
     process, vdd, temp = CORNERS[corner]
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is unset, so no model file can be named")
+    root = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     files = [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
              "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
              "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
