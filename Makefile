@@ -3,8 +3,11 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+# one pytest worker per core that this process may use
+JOBS := $(shell nproc)
 CELLS := tap fa_1 dbfa_1 dlxtp_1 dlxtn_1 icg_1
 CONFIG := signoff/monopitch.toml
+KIT_CONFIG := signoff/kit.toml
 KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__dlclkp_1
 
 .PHONY: all venv views extract test unit signoff update-views clean
@@ -25,17 +28,23 @@ views: venv
 
 # extract every cell, and the kit's cells that the spec benches compare, with signoff's own extraction
 extract: views
-	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
+	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(KIT_CONFIG) $(KIT_CELLS)
+
+# measure the kit's figures of the spec benches at every corner and write their fixture
+.PHONY: kit-figures
+kit-figures: extract
+	$(PY) -m monopitch.study.kit
 
 unit: venv
-	$(PY) -m pytest -v tests
+	$(PY) -m pytest -v -n $(JOBS) tests
 
 signoff: extract
 	signoff run $(CONFIG)
 
 test: extract
 	$(MAKE) icarus
-	$(PY) -m pytest -v tests
+	$(PY) -m pytest -v -n $(JOBS) --durations=10 tests
 	signoff run $(CONFIG)
 
 # write doc/spec.rst from the spec check of the last full signoff run

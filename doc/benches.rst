@@ -6,8 +6,10 @@ starts once per corner on the extracted cells. A bench is a Python module of
 monopitch/study that writes ngspice decks into the run folder that signoff
 gives it, runs them, measures the waveforms and prints its figures as
 ``name = value`` lines. The library's cell comes from the netlist that signoff
-extracts for the run, with resistance and capacitance. The kit's cell comes
-from build/extracted, where ``make`` writes it with ``signoff extract``.
+extracts for the run, with resistance and capacitance. The kit's figures come
+from a committed fixture (see Kit figures below), measured on the kit's cells
+as ``make`` extracts them through signoff/kit.toml, also with resistance and
+capacitance.
 
 Every deck includes the corner's model files, sets ``.option gmin=1e-15`` and
 solves with KLU in one ngspice thread. Inputs are straight ramps of 100 ps
@@ -27,9 +29,10 @@ prints, type::
    * - carry
      - ``monopitch.study.carry dbfa_1``
      - Three chained dbfa_1 against six chained sky130_fd_sc_hd__fa_1, all
-       in propagate, with one carry-in ramp rising and then falling. The
-       stage is CIN to COUT of the second dbfa_1 against CIN of the third to
-       COUT of the fourth kit fa_1. ``stage_ratio`` is the greater of the
+       in propagate, each chain in a transient of its own with the same
+       carry-in ramp rising and then falling. The stage is CIN to COUT of
+       the second dbfa_1 against CIN of the third to COUT of the fourth kit
+       fa_1. ``stage_ratio`` is the greater of the
        rising and falling ratios. ``leakage_ratio`` is the mean supply
        current over the 32 input states against two chained kit fa_1 on the
        same operands.
@@ -41,8 +44,8 @@ prints, type::
      - ``monopitch.study.latch CELL``
      - Clock-to-Q from the opening edge with D settled, both Q edges. Setup
        and hold of each D edge against the closing edge, by a joint
-       bisection of 14 steps between -1,024 and 1,024 ps (0.125 ps), own and
-       kit latch in the same transients. ``window_ratio`` compares setup plus
+       bisection of 14 steps between -1,024 and 1,024 ps (0.125 ps), all
+       four searches of one latch in the same transients. ``window_ratio`` compares setup plus
        hold of the worse D edge. ``stored_at_max_load`` applies the setup
        found at 5 fF with 160 fF on Q (doc/characterisation.rst).
    * - icg
@@ -64,6 +67,51 @@ A bench fails, and so does its row, when ngspice reports an error, a run stops
 short, a wave or crossing is missing, or a search's bounds do not bracket. It
 never prints a zero in place of a figure that it could not measure.
 
+Kit figures
+-----------
+
+The kit's side of every bench depends only on the kit's extracted netlist,
+the corner's model header and the kit's decks, so it is measured once and
+committed in benches/kit_figures.toml. To measure it again at the three
+corners after a change to any of these, type::
+
+    make kit-figures
+
+This extracts the kit's cells through signoff/kit.toml and runs the kit's
+side of the carry, dlxtp, dlxtn and icg benches with one worker per core. It
+takes about 5 minutes on eight cores, most of it in the latch searches.
+
+Each entry of the fixture holds SHA-256 digests of its inputs, and a bench
+compares them at every corner before it prints a figure. A bench fails at a
+corner where any digest differs and names the input that changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Digest
+     - Covers
+   * - netlist
+     - each kit cell's netlist in build/extracted, byte for byte
+   * - header
+     - the corner's model header that signoff hands the bench, with trailing
+       blanks and empty lines left out, and the content of every file that it
+       includes
+   * - deck
+     - the kit's decks without their include lines: every deck that does not
+       depend on a search's outcome, the first deck of each search, and the
+       search's bounds and step count
+
+The measures themselves (the setup rule, the rail limits, the crossing
+thresholds) are Python code and no digest covers them. Run ``make
+kit-figures`` after changing them, because a unit test (see below) compares
+only the three digests with the checkout (tests/test_kit_figures.py), and the
+carry second method below compares the fixture's kit stage delays at tt with
+its own deck. ``make kit-figures`` refuses a
+deck that it did not run as its digest describes. Every reader of a kit
+netlist refuses one that holds no resistor, because a kit cell extracted
+through another configuration comes out with capacitance alone.
+
 Second methods
 --------------
 
@@ -79,7 +127,8 @@ apart from the bench. These tests run in ``make test``.
      - Test
    * - carry and fa stage delays
      - a deck written apart, with ``.meas`` and other source timing, both
-       edges within 2 %
+       edges within 2 %, for the bench's own and kit chains and for the kit
+       stages in benches/kit_figures.toml
      - tests/test_carry.py
    * - leakage
      - the sum of the currents of the devices that have terminals on both
@@ -106,3 +155,4 @@ apart from the bench. These tests run in ``make test``.
    * - leakage at gmin 1e-15
      - the same state at gmin 1e-18, within 1 %
      - tests/test_gmin.py
+

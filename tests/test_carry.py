@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from monopitch.study import carry
+from monopitch.study import carry, kit
 from monopitch.study.spice import Ngspice, Setting, kit_netlist, local_setting
 from monopitch.study.waves import MeasureError, Wave
 
@@ -62,8 +62,14 @@ def fake_chains():
 
 
 # stage delays
+def measured_delays(waves):
+    """Own and kit stage delays of the prepared waves, as the bench's two chains give them."""
+    fake = FakeNgspice(waves)
+    return dict(own=carry.own_delays(fake, "dbfa_1", VDD), **carry.kit_delays(fake, VDD))
+
+
 def test_stage_delays_per_edge_and_not_swapped():
-    measured = carry.delays(FakeNgspice(fake_chains()), "dbfa_1", VDD)
+    measured = measured_delays(fake_chains())
     found = ", ".join(f"{key} {1e12 * value['rise']:.1f}/{1e12 * value['fall']:.1f}" for key, value in measured.items())
     report(f"rise/fall of a synthetic chain in ps: {found}")
     expected = {"own": (100, 200), "kit_two": (310, 630), "kit3": (150, 300), "kit4": (160, 330)}
@@ -101,7 +107,7 @@ def test_a_chain_that_never_propagates_fails():
     for name in ("v(o2)", "v(o3)"):
         waves[name] = Wave(name, (0.0, carry.STOP), (0.0, 0.0))
     with pytest.raises(MeasureError, match="short of the rail|does not"):
-        carry.delays(FakeNgspice(waves), "dbfa_1", VDD)
+        carry.own_delays(FakeNgspice(waves), "dbfa_1", VDD)
     report("an own chain stuck low after its first stage fails")
 
 
@@ -110,7 +116,7 @@ def test_a_kit_chain_stuck_high_fails():
     rise = edges("v(k6)", [carry.RISE_AT + 1e-9])
     waves["v(k6)"] = rise
     with pytest.raises(MeasureError, match="short of the rail"):
-        carry.delays(FakeNgspice(waves), "dbfa_1", VDD)
+        carry.kit_delays(FakeNgspice(waves), VDD)
     report("a last kit carry that never falls fails")
 
 
@@ -134,7 +140,7 @@ def test_a_missing_column_fails():
     waves = fake_chains()
     del waves["v(k4)"]
     with pytest.raises(MeasureError, match="v\\(k4\\)"):
-        carry.delays(FakeNgspice(waves), "dbfa_1", VDD)
+        carry.kit_delays(FakeNgspice(waves), VDD)
     with pytest.raises(MeasureError, match="no wave"):
         carry.stage(waves, "v(k3)", "v(k4)", VDD, carry.windows())
     report("a chain without v(k4) fails")
@@ -151,12 +157,14 @@ def test_an_effect_before_its_cause_fails():
 
 # decks
 def test_chain_nets_follow_the_port_orders():
-    text = carry.chains("dbfa_1")
+    own, kit = carry.chain_circuit("dbfa_1"), carry.chain_circuit(carry.KIT)
     report("the second dbfa_1 takes o1 on CIN and drives o2, the third kit fa_1 takes k2 and drives k3")
-    assert "xo2 vpwr vpwr vgnd vgnd o1 o2 o2_sum1 o2_sum0 vgnd vgnd vpwr vpwr dbfa_1" in text
-    assert "xk3 vpwr vgnd k2 vgnd vgnd vpwr vpwr k3 k3_sum sky130_fd_sc_hd__fa_1" in text
-    assert "xo2 vpwr vgnd o1 o2 o2_sum vgnd vgnd vpwr vpwr fa_1" in carry.chains("fa_1")
-    assert len(re.findall(r"^c\S+ \S+ 0 5f$", text, re.M)) == 3 * 2 + 6 + 2
+    assert "xo2 vpwr vpwr vgnd vgnd o1 o2 o2_sum1 o2_sum0 vgnd vgnd vpwr vpwr dbfa_1" in own
+    assert "xk3 vpwr vgnd k2 vgnd vgnd vpwr vpwr k3 k3_sum sky130_fd_sc_hd__fa_1" in kit
+    assert "xo2 vpwr vgnd o1 o2 o2_sum vgnd vgnd vpwr vpwr fa_1" in carry.chain_circuit("fa_1")
+    assert len(re.findall(r"^c\S+ \S+ 0 5f$", own, re.M)) == 3 * 2 + 1
+    assert len(re.findall(r"^c\S+ \S+ 0 5f$", kit, re.M)) == 6 + 1
+    assert "sky130_fd_sc_hd" not in own and "dbfa_1" not in kit
 
 
 def test_an_unwired_port_fails():
@@ -175,23 +183,32 @@ def test_state_bits_put_a1_first():
 
 
 # leakage rows
-def leakage_columns(states):
-    columns = {"state": [float(state) for state in states], "own_current": [], "kit_current": []}
+def leakage_columns(states, offset=10):
+    columns = {"state": [float(state) for state in states], "current": []}
     for port in carry.OPERANDS:
         columns[f"level_{port.lower()}"] = [VDD * carry.state_bits(state)[port] for state in states]
     for state in states:
-        columns["own_current"].append(-(10 + state) * 1e-12)
-        columns["kit_current"].append(-(5 + state) * 1e-12)
+        columns["current"].append(-(offset + state) * 1e-12)
     return columns
 
 
 def test_leakage_rows_read_each_state():
     states = list(range(carry.STATES))
-    currents = carry.leakage_rows(leakage_columns(states), VDD, states)
-    own, kit = carry.mean_leakage(currents)
+    own = carry.mean_leakage(carry.leakage_rows(leakage_columns(states, 10), VDD, states, "own"))
+    kit = carry.mean_leakage(carry.leakage_rows(leakage_columns(states, 5), VDD, states, "kit"))
     report(f"synthetic rows: own {own:.2f} pA, kit {kit:.2f} pA")
     assert own == pytest.approx(10 + 15.5)
     assert kit == pytest.approx(5 + 15.5)
+
+
+def test_leakage_decks_hold_one_side_each():
+    own, kit = carry.leakage_circuit("own"), carry.leakage_circuit("kit")
+    report("the own deck holds dbfa_1 on vd, the kit deck two kit fa_1 on vk")
+    assert "vd pd 0 {vdd}" in own and "xd " in own and carry.KIT not in own
+    assert "vk pk 0 {vdd}" in kit and kit.count(carry.KIT) == 2 and "dbfa_1" not in kit
+    assert carry.recorded("kit")["current"] == "i(vk)"
+    with pytest.raises(MeasureError):
+        carry.leakage_circuit("nokit")
 
 
 def garble(change):
@@ -201,12 +218,12 @@ def garble(change):
 
 
 GARBLED = [
-    ("no kit column", lambda columns: columns.pop("kit_current")),
-    ("a short column", lambda columns: columns["own_current"].pop()),
+    ("no current column", lambda columns: columns.pop("current")),
+    ("a short column", lambda columns: columns["current"].pop()),
     ("rows out of order", lambda columns: columns["state"].reverse()),
     ("an operand at the wrong level", lambda columns: columns["level_b0"].__setitem__(2, 0.0)),
-    ("a current into the supply", lambda columns: columns["own_current"].__setitem__(5, 3e-12)),
-    ("a current that is not a number", lambda columns: columns["kit_current"].__setitem__(7, math.nan)),
+    ("a current into the supply", lambda columns: columns["current"].__setitem__(5, 3e-12)),
+    ("a current that is not a number", lambda columns: columns["current"].__setitem__(7, math.nan)),
 ]
 
 
@@ -214,13 +231,13 @@ GARBLED = [
 def test_garbled_leakage_rows_fail(case, change):
     states = list(range(carry.STATES))
     with pytest.raises(MeasureError):
-        carry.leakage_rows(garble(change), VDD, states)
+        carry.leakage_rows(garble(change), VDD, states, "own")
     report(f"{case}: fails")
 
 
 def test_a_missing_state_fails():
     states = list(range(carry.STATES - 1))
-    currents = carry.leakage_rows(leakage_columns(states), VDD, states)
+    currents = carry.leakage_rows(leakage_columns(states), VDD, states, "own")
     with pytest.raises(MeasureError, match="31"):
         carry.mean_leakage(currents)
     report("a mean over 31 states fails")
@@ -281,59 +298,79 @@ SECOND_CELLS = {
 SECOND_MEASURES = {"own": ("a1", "a2"), "kit_two": ("b2", "b4"), "kit3": ("b2", "b3"), "kit4": ("b3", "b4")}
 
 
-def second_deck(folder, cell):
-    own = [SECOND_CELLS[cell].format(n=f"own{n}", cin="c0" if n == 1 else f"a{n - 1}", cout=f"a{n}") for n in (1, 2, 3)]
-    kit = [SECOND_CELLS["kit"].format(n=f"kit{n}", cin="c0" if n == 1 else f"b{n - 1}", cout=f"b{n}")
-           for n in range(1, 7)]
-    measures = [f".meas tran {key}_{edge} trig v({cause}) val={HALF} {edge}=1 targ v({effect}) val={HALF} {edge}=1"
-                for key, (cause, effect) in SECOND_MEASURES.items() for edge in ("rise", "fall")]
+def second_deck(folder, chain):
+    """The own chain of dbfa_1 or fa_1 (carries a1 to a3), or the kit chain (b1 to b6), at tt."""
+    if chain == "kit":
+        cells = [SECOND_CELLS["kit"].format(n=f"kit{n}", cin="c0" if n == 1 else f"b{n - 1}", cout=f"b{n}")
+                 for n in range(1, 7)] + ["cb6 b6 0 5f"]
+        netlist, keys = kit_netlist(carry.KIT), [key for key in SECOND_MEASURES if key != "own"]
+    else:
+        cells = [SECOND_CELLS[chain].format(n=f"own{n}", cin="c0" if n == 1 else f"a{n - 1}", cout=f"a{n}")
+                 for n in (1, 2, 3)] + ["ca3 a3 0 5f"]
+        netlist, keys = extracted(chain), ["own"]
+    measures = [f".meas tran {key}_{edge} trig v({SECOND_MEASURES[key][0]}) val={HALF} {edge}=1 "
+                f"targ v({SECOND_MEASURES[key][1]}) val={HALF} {edge}=1" for key in keys for edge in ("rise", "fall")]
     return "\n".join([
-        f"second deck of the {cell} and kit carry chains",
-        f".include {local_setting('tt_027C_1v80', folder, extracted(cell)).header}",
-        f".include {extracted(cell)}",
-        f".include {extracted(carry.KIT)}",
+        f"second deck of the {chain} carry chain",
+        f".include {local_setting('tt_027C_1v80', folder, netlist).header}",
+        f".include {netlist}",
         ".option gmin=1e-15 klu",
         f"vhi hi 0 {VDD}",
         "vlo lo 0 0",
         f"vc c0 0 pulse(0 {VDD} 0.5n 100p 100p 3.4n 20n)",
-        *own, "ca3 a3 0 5f",
-        *kit, "cb6 b6 0 5f",
+        *cells,
         ".tran 2p 8n",
         *measures,
         ".end", "",
-    ])
+    ]), keys
 
 
-@pytest.mark.parametrize("cell", ["dbfa_1", "fa_1"])
-def test_stage_delays_against_a_second_deck(tmp_path, cell):
-    report(f"{cell}: the bench's chains at tt")
-    setting = tt_setting(tmp_path / "bench", cell)
-    measured = carry.delays(Ngspice(setting, [setting.netlist, kit_netlist(carry.KIT)], step=carry.STEP), cell, VDD)
+@pytest.mark.parametrize("chain", ["dbfa_1", "fa_1", "kit"])
+def test_stage_delays_against_a_second_deck(tmp_path, chain):
+    report(f"{chain}: the bench's chain at tt")
+    if chain == "kit":
+        setting = local_setting("tt_027C_1v80", tmp_path / "bench", kit_netlist(carry.KIT))
+        measured = carry.kit_delays(Ngspice(setting, [setting.netlist], step=carry.STEP), VDD)
+    else:
+        setting = tt_setting(tmp_path / "bench", chain)
+        measured = {"own": carry.own_delays(Ngspice(setting, [setting.netlist], step=carry.STEP), chain, VDD)}
 
     # run the second deck
-    report(f"{cell}: the second deck at tt")
+    report(f"{chain}: the second deck at tt")
     folder = tmp_path / "second"
     folder.mkdir()
-    log = run_deck(folder, "second", second_deck(folder, cell))
+    text, keys = second_deck(folder, chain)
+    log = run_deck(folder, "second", text)
     second = {}
     for name, value in re.findall(r"^(\w+_(?:rise|fall))\s*=\s*(\S+)", log, re.M):
         second[name] = float(value)
+    missing = [f"{key}_{edge}" for key in keys for edge in ("rise", "fall") if f"{key}_{edge}" not in second]
+    if missing:
+        pytest.fail(f"the second deck measured no {missing}")
+
+    # the committed kit figures of the same stages
+    if chain == "kit":
+        committed = kit.figures("carry", setting)
+        for key, name in (("kit_two", "kit_two_stages"), ("kit3", "kit_stage3"), ("kit4", "kit_stage4")):
+            for edge in ("rise", "fall"):
+                alone = second[f"{key}_{edge}"]
+                fixture = committed[f"{name}_{edge}_ps"] * 1e-12
+                report(f"{key} {edge}: {kit.FIXTURE.name} {1e12 * fixture:.2f} ps, second deck {1e12 * alone:.2f} ps")
+                assert abs(fixture - alone) / alone <= 0.02, f"{name}_{edge} of the fixture differs by more than 2 %"
 
     # compare each edge
     misses = []
-    for key in SECOND_MEASURES:
+    for key in keys:
         for edge, other in (("rise", "fall"), ("fall", "rise")):
-            if f"{key}_{edge}" not in second:
-                pytest.fail(f"the second deck measured no {key}_{edge}")
             bench, alone = measured[key][edge], second[f"{key}_{edge}"]
             difference = abs(bench - alone) / alone
             swapped = abs(measured[key][other] - alone) / alone
-            report(f"{cell} {key} {edge}: bench {1e12 * bench:.2f} ps, second deck {1e12 * alone:.2f} ps, "
+            report(f"{chain} {key} {edge}: bench {1e12 * bench:.2f} ps, second deck {1e12 * alone:.2f} ps, "
                    f"{100 * difference:.3f} %, the other edge {100 * swapped:.1f} % away")
             if difference > 0.02:
                 misses.append(f"{key}_{edge}")
             assert swapped > 0.02, f"{key}: the edges lie within 2 %, so a swap would pass unseen"
-    assert not misses, f"{cell}: {misses} differ from the second deck by more than 2 %"
+    assert not misses, f"{chain}: {misses} differ from the second deck by more than 2 %"
 
 
 # The leakage check flattens each cell into the deck with a 0 V source on every device terminal.
@@ -421,7 +458,8 @@ def test_leakage_against_the_off_devices(tmp_path, state):
     report(f"state {state}: the bench's operating point at tt")
     setting = tt_setting(tmp_path / "bench", "dbfa_1")
     ngspice = Ngspice(setting, [setting.netlist, kit_netlist(carry.KIT)], step=carry.STEP)
-    own, kit = carry.leakage(ngspice, VDD, [state])[state]
+    own = carry.leakage(ngspice, VDD, "own", [state])[state]
+    kit = carry.leakage(ngspice, VDD, "kit", [state])[state]
 
     # flatten the cells
     bits = carry.state_bits(state)
@@ -430,10 +468,10 @@ def test_leakage_against_the_off_devices(tmp_path, state):
     cells = {
         "own": [flatten(extracted("dbfa_1"), "dbfa_1", "d_", dict(rails, **level, VPWR="pd", VPB="pd", COUT="dcout",
                                                                    SUM1="ds1", SUM0="ds0"))],
-        "kit": [flatten(extracted(carry.KIT), carry.KIT, "k0_", dict(rails, A=level["A0"], B=level["B0"],
+        "kit": [flatten(kit_netlist(carry.KIT), carry.KIT, "k0_", dict(rails, A=level["A0"], B=level["B0"],
                                                                     CIN=level["CIN"], VPWR="pk", VPB="pk",
                                                                     COUT="kc0", SUM="ks0")),
-                flatten(extracted(carry.KIT), carry.KIT, "k1_", dict(rails, A=level["A1"], B=level["B1"], CIN="kc0",
+                flatten(kit_netlist(carry.KIT), carry.KIT, "k1_", dict(rails, A=level["A1"], B=level["B1"], CIN="kc0",
                                                                     VPWR="pk", VPB="pk", COUT="kc1", SUM="ks1"))],
     }
     folder = tmp_path / "second"

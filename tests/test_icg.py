@@ -291,7 +291,7 @@ def test_hold_against_a_sweep_at_a_fixed_step(tmp_path):
     netlist = ROOT / "build" / "extracted" / "icg_1.spice"
     if not netlist.is_file():
         pytest.fail(f"no {netlist}: run make first")
-    clock = icg.Bench(local_setting("tt_027C_1v80", tmp_path, netlist))
+    clock = icg.Bench(VDD, Ngspice(local_setting("tt_027C_1v80", tmp_path, netlist), [netlist], step=icg.STEP))
     found = clock.holds()["own", "fall"]
     report(f"bisected hold of a falling GATE {found * 1e12:.3f} ps")
 

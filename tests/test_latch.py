@@ -3,7 +3,7 @@
 import pytest
 
 from monopitch.study import latch as bench
-from monopitch.study.spice import Ngspice, SimulationError, kit_netlist, local_setting
+from monopitch.study.spice import Ngspice, SimulationError, local_setting
 from monopitch.study.waves import Wave
 from conftest import ROOT
 
@@ -66,7 +66,7 @@ def test_search_against_a_sweep_at_a_fixed_step(tmp_path, kind, edge):
     if not netlist.is_file():
         pytest.fail("no build/extracted/dlxtp_1.spice: run make first")
     setting = local_setting("tt_027C_1v80", tmp_path, netlist)
-    simulator = Ngspice(setting, [netlist, kit_netlist("sky130_fd_sc_hd__dlxtp_1")])
+    simulator = Ngspice(setting, [netlist])
     latch = bench.Bench("dlxtp_1", simulator, VDD, Quiet())
     own = latch.pair[0]
 

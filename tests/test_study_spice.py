@@ -40,6 +40,36 @@ def test_a_missing_kit_netlist_fails(tmp_path):
         kit_netlist("sky130_fd_sc_hd__fa_1", tmp_path)
 
 
+def test_kit_netlist_refuses_capacitance_only(tmp_path):
+    cell = "sky130_fd_sc_hd__fa_1"
+    (tmp_path / f"{cell}.spice").write_text((CASES / "capacitance_only.spice").read_text())
+    with pytest.raises(SimulationError, match="no resistor"):
+        kit_netlist(cell, tmp_path)
+    print("a netlist with capacitors and no resistor is refused")
+    (tmp_path / f"{cell}.spice").write_text((CASES / "with_resistor.spice").read_text())
+    assert kit_netlist(cell, tmp_path) == tmp_path / f"{cell}.spice"
+    print("the same netlist with one resistor is taken")
+
+
+@pytest.mark.parametrize("init", ["set ng_nomodcheck\nset num_threads=1\n",
+                                  "* set ngbehavior=hsa\nset num_threads=1\n",
+                                  "set ngbehavior=hs\n", None])
+def test_run_refuses_folder_without_hsa(tmp_path, init):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* no cells\n")
+    simulator = Ngspice(local_setting("tt_027C_1v80", tmp_path / "run", netlist), [netlist])
+    init_file = tmp_path / "run" / ".spiceinit"
+    assert "set ngbehavior=hsa" in init_file.read_text().splitlines()
+    if init is None:
+        init_file.unlink()
+    else:
+        init_file.write_text(init)
+    print(f".spiceinit {init!r}: the run is refused before ngspice starts")
+    with pytest.raises(SimulationError, match="spiceinit"):
+        simulator.transient("divider", "vpwr vpwr 0 {vdd}\nr1 vpwr mid 1k\nr2 mid 0 1k", 1e-10, ["v(mid)"])
+    assert simulator.runs == 0
+
+
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_a_failed_run_fails(tmp_path, corner):
     netlist = tmp_path / "empty.spice"

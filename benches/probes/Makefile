@@ -109,12 +109,15 @@ $(LOGS)/extracted/%.sp: $(LOGS)/%.sp $(EXTRACTED)/dbfa_1.spice $(EXTRACTED)/sky1
 		-e 's#^\.include .*/sky130_fd_sc_hd\.spice#.include ../../extracted/sky130_fd_sc_hd__fa_1.spice#' $< > $@
 	@grep -q 'extracted/dbfa_1.spice' $@ && grep -q 'extracted/sky130_fd_sc_hd__fa_1.spice' $@ || \
 		{ echo "$@ does not include both extracted cells" >&2; rm -f $@; exit 1; }
+	@grep -q '^R' $(EXTRACTED)/sky130_fd_sc_hd__fa_1.spice || \
+		{ echo "$(EXTRACTED)/sky130_fd_sc_hd__fa_1.spice holds no resistor: extract it through signoff/kit.toml" >&2; \
+		rm -f $@; exit 1; }
 
 $(EXTRACTED)/dbfa_1.spice:
 	@echo "no $@: run make in the project's root first" >&2; exit 1
 
 $(EXTRACTED)/sky130_fd_sc_hd__fa_1.spice:
-	cd ../.. && signoff extract signoff/monopitch.toml sky130_fd_sc_hd__fa_1
+	cd ../.. && signoff extract signoff/kit.toml sky130_fd_sc_hd__fa_1
 
 $(LOGS)/extracted/dbfa_carry_%.log: $(LOGS)/extracted/dbfa_carry_%.sp .spiceinit
 	@$(call probe_run,$(CARRY_FIGURES),dbfa_propagates=1 kit_propagates=1)

@@ -71,7 +71,35 @@ else, which keeps the load on the previous stage's COUT small. The bit 1 sum
 takes COUT as the carry out of bit 1, so SUM1 settles after COUT.
 
 This carry path is the one that the first review chose after a mirror carry
-gate failed the carry stage limit (Design review, First review, finding 3).
+gate failed the carry stage limit (Design review, section First review,
+finding 3).
+
+Departures from the plan
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic departs from the plan's description of the cell in four ways,
+and it went through a review of its own before the cell was drawn (Design
+review, section Review of the dbfa_1 circuit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - part
+     - change against the plan
+   * - bit-0 sum
+     - A 10-transistor gate on P0B, G0B, CINB and C0 instead of a mirror sum
+       gate. A mirror gate on A0, B0 and the carry in needs either CIN
+       itself, which may drive only the AOI21 and its inverter, or inverted
+       operands.
+   * - bit-1 sum
+     - A 10-transistor gate on P1B, G1B, C0B and COUT instead of a mirror gate
+       on COUTB. COUT carries the sum gate's one n and one p gate in place of
+       COUTB.
+   * - sum outputs
+     - Both sums are driven by two-high stacks without an output inverter.
+   * - group terms
+     - NAND2 and NOR2 per bit, a NOR2 for P10 and an OAI21 for G10.
 
 Ports
 -----
@@ -202,13 +230,16 @@ After extraction
 ~~~~~~~~~~~~~~~~
 
 The same decks run on the netlists that ``signoff extract`` writes for dbfa_1
-and for the kit's fa_1, both with capacitance and without wire resistance::
+and for the kit's fa_1::
 
     make
     make -C benches/probes -j3 dbfa_carry_extracted dbfa_leak_extracted
 
-The first command draws and extracts dbfa_1, and the probe extracts the kit's
-fa_1 itself. The logs are in build/probes/extracted.
+The first command draws and extracts dbfa_1, and extracts the kit's fa_1
+through signoff/kit.toml. The logs are in build/probes/extracted. The table
+below was made when both netlists held capacitance and no wire resistance, and
+the probes have not been run again since the cells are extracted with
+resistance, so a new run reads other figures.
 
 .. list-table::
    :header-rows: 1
@@ -335,14 +366,24 @@ states are printed or if a figure is missing.
      - 23.3
      - 1.81
 
-The schematic misses the limit of 1.0 at every corner (finding D1 of the design
-review). On the extracted cells (``make -C benches/probes -j3
+The schematic misses the limit of 1.0 at every corner (Design review, section
+Review of the dbfa_1 circuit, finding D1). On the extracted cells (``make -C benches/probes -j3
 dbfa_leak_extracted``) the means are 15.3 pA against 9.8 pA at tt (1.57),
 265.1 pA against 110.8 pA at ss (2.39) and 41.8 pA against 23.1 pA at ff
 (1.81), so the layout does not change the finding. A deck written apart by the reviewer, with the 32 states as 32 copies
 of the cells in one operating point, gave the same three ratios to three
 digits. Like the carry figures, these are schematic-level figures, and the row
 is judged on the extracted cells.
+
+The review of the circuit looked for the source of the leakage with decks of
+its own, which were kept outside the project, so no target reproduces the
+figures of this paragraph. At ss 94 % of dbfa_1's leakage flows through
+channels, spread over the carry AOI21 and COUT inverter (28 %), the operand
+gates (22 %) and the sum gates (20 %). At tt most of it is junction leakage,
+which follows the device count. One finger per carry device (64 devices)
+still read 1.30, 1.75 and 1.48, and 0.42 um fingers off the carry path read
+2.03, 0.92 and 1.93, because narrow pfet_01v8_hvt fingers leak more per
+micrometre. The device count must therefore be cut well below 64.
 
 Layout
 ------
@@ -406,7 +447,36 @@ CIN of the stage above.
 
 ``signoff run signoff/monopitch.toml`` finds no violation in drc, abutment,
 lvs, lef, original and logic for the cell, and measures 61.309 um2 and 42.43 fF
-of wiring. The area is over its goal of 48.046 um2 (finding D2 of the design
-review). Whether two met1 tracks reach every pin from outside the cell is not
+of wiring. The area is over its goal of 48.046 um2 (Design review, section
+Review of the dbfa_1 circuit, finding D2). Whether two met1 tracks reach every pin from outside the cell is not
 checked yet, and the carry stage and the leakage on the extracted cell wait for
 the carry bench.
+
+Review of the circuit
+---------------------
+
+Before the cell was drawn, one reviewer who had no part in the changed circuit
+read the requirements of the cell, the circuit and the schematic, and ran
+schematic-level ngspice decks with the kit's models at the three signoff
+corners, ``.option gmin=1e-15``, one thread and 5 fF loads. The decks were kept
+outside the project, so no target reproduces these figures, and the spec
+benches run them again on the extracted cell. Besides the findings D1 to D3
+(Design review, section Review of the dbfa_1 circuit), the reviewer found no
+failing case in the following:
+
+- the logic, where all 992 ordered pairs of input vectors at tt, ss and ff
+  settle to within 10 % of a rail with the right value
+- glitches on an unchanged output after one input changes, 15 mV at most on
+  COUT
+- static contention, 0.5 nA at most
+- the carry stage at schematic level (0.368, 0.352 and 0.362, as in the carry
+  probe above)
+- the rules of the plan that the netlist can show: G10 and P10 are off the
+  carry path, the carry passes one AOI21 and one inverter, CIN sits next to
+  COUTB in both stacks and drives only the AOI21 and its inverter, and SUM0
+  and C0 take CINB
+
+CIN to SUM1 took 407 ps against 421 ps for two kit fa_1 at tt, so the sums
+settle no later than the kit's. The carry stage after extraction, the drawn
+area and the race of the fastest operand-to-SUM path were not checked, because
+dbfa_1 had no layout yet.

@@ -16,7 +16,9 @@ inverter into the storage node s. A loop inverter on s drives both the clocked
 feedback inverter and the output inverter, and the output inverter drives Q. Q
 is therefore outside the storage loop, so a load or a spike on Q cannot
 overwrite s, and Q has the polarity of D. One clock inverter gives the clock
-phase that the pin does not carry.
+phase that the pin does not carry, where the kit's latches buffer the clock
+with two. The area goal of 15.014 um2 leaves room for 13 sites, which the cell
+fills, and a second clock inverter would need a fourteenth site (15.327 um2).
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +506,7 @@ monopitch/layout/rowplan.py on the free met1 tracks and met2, in the order s,
 db, l. The gate pads of each net land on a single met1 track, track 2 for D, s
 and g and track 3 for db, l and GATE_N, because no route order settles when
 both tracks are open to every net. The clock pads are not joined in li1, for
-the reason given under "After extraction" in doc/cells/dlxtp_1.rst.
+the reason given on the dlxtp_1 page, section After extraction.
 
 .. list-table::
    :header-rows: 1
@@ -529,12 +531,21 @@ the redrawn cell. Its area of 14.232 um2 is within its goal of 15.014 um2.
 After extraction
 ----------------
 
-The latch spec bench (doc/benches.rst) measures the cell extracted with
-resistance and capacitance against the kit's sky130_fd_sc_hd__dlxtn_1 extracted
-with capacitance only. doc/spec.rst holds the figures of the last sign-off run
-at the three corners. Each ratio is own over kit, and the limit of each is 1.0.
-The table gives the two ratios of each drawn circuit from the bench. The first
-drawn circuit was run at tt only.
+The latch bench of the spec benches (Spec benches) measures the cell extracted
+with resistance and capacitance against the kit's sky130_fd_sc_hd__dlxtn_1,
+extracted with resistance and capacitance through signoff/kit.toml. The
+figures of the last sign-off run at the three corners are on the page
+Specification figures. Each ratio is own over kit, and the limit of each is
+1.0. The rework below was measured while the kit's cell was still extracted
+with capacitance only, which made the kit faster, so its ratios read higher
+than the same cells read now.
+
+The first drawn circuit missed both limits at tt (Design review, section Spec
+benches after extraction, finding E4), and the cell was reworked in two rounds.
+Every variant in the table was drawn, extracted with ``signoff extract`` and
+run in the full bench with ``signoff sim signoff/monopitch.toml dlxtn --corner
+CORNER``, the first drawn circuit at tt only. Further widths and route orders
+were screened on clock-to-Q at tt only and are not listed.
 
 .. list-table:: Clock-to-Q ratio / window ratio
    :header-rows: 1
@@ -570,6 +581,3 @@ Moving the loop inverter into the main strip cut the wiring of l from 2.93 to
 limit at ss by 1.8 %. With the clock devices at the rails, as in dlxtp_1, s is
 one contact, and dlxtn_1 meets both limits at all three corners. Its worst
 ratios are 0.854 for clock-to-Q (ss) and 0.779 for the window (ff).
-
-Every attempt of both rounds is listed under finding E4 of
-doc/design_review.rst.

@@ -17,7 +17,9 @@ inverter into the storage node s. A loop inverter on s drives both the clocked
 feedback inverter and the output inverter, and the output inverter drives Q. Q
 is therefore outside the storage loop, so a load or a spike on Q cannot
 overwrite s, and Q has the polarity of D. One clock inverter gives the clock
-phase that the pin does not carry.
+phase that the pin does not carry, where the kit's latches buffer the clock
+with two. The area goal of 15.014 um2 leaves room for 13 sites, which the cell
+fills, and a second clock inverter would need a fourteenth site (15.327 um2).
 
 .. list-table::
    :header-rows: 1
@@ -507,11 +509,25 @@ the redrawn cell. Its area of 14.232 um2 is within its goal of 15.014 um2.
 After extraction
 ----------------
 
-The latch spec bench (doc/benches.rst) measures the cell extracted with
-resistance and capacitance against the kit's sky130_fd_sc_hd__dlxtp_1 extracted
-with capacitance only. doc/spec.rst holds the figures of the last sign-off run
-at the three corners. Each ratio is own over kit, and the limit of each is 1.0.
-The table gives the two ratios of each drawn circuit from the bench.
+The latch bench of the spec benches (Spec benches) measures the cell extracted
+with resistance and capacitance against the kit's sky130_fd_sc_hd__dlxtp_1,
+extracted with resistance and capacitance through signoff/kit.toml. The
+figures of the last sign-off run at the three corners are on the page
+Specification figures. Each ratio is own over kit, and the limit of each is
+1.0. The rework below was measured while the kit's cell was still extracted
+with capacitance only, which made the kit faster, so its ratios read higher
+than the same cells read now.
+
+The first drawn circuit read far over both limits (Design review, section Spec
+benches after extraction, finding E4). The schematic probe had none of the
+diffusion and wiring capacitance. With the clock devices next to s, one strip
+ran past each one-sided clock slot as plain diffusion of s, which gave s three
+to four times the kit's diffusion, and s and l each carried about 2 fF of
+wiring against the kit's 1 fF. The cell was reworked in two rounds. Every
+variant in the table was drawn, extracted with ``signoff extract`` and run in
+the full bench with ``signoff sim signoff/monopitch.toml dlxtp --corner
+CORNER``. Further widths and route orders were screened on clock-to-Q at tt
+only and are not listed.
 
 .. list-table:: Clock-to-Q ratio / window ratio
    :header-rows: 1
@@ -535,15 +551,24 @@ The table gives the two ratios of each drawn circuit from the bench.
      - 1.218 / 1.704
      - 1.134 / 1.625
      - 1.250 / 1.754
-   * - round 2, clock devices at the rails (current)
+   * - round 2, clock devices at the rails, clock pin pads joined in li1
+       (fails drc on a met1 neck of l)
+     - 0.36 / 0.79
+     - 0.52 / 0.79
+     - 1.125 / 1.000
+     - 1.113 / 0.943
+     - 1.154 / 1.000
+   * - round 2, as above with s joined in li1 to the loop inverter (current)
      - 0.36 / 0.79
      - 0.52 / 0.79
      - 1.120 / 0.990
      - 1.106 / 1.016
      - 1.149 / 1.000
 
-The wider strips of round 1 left both ratios above the limit at every corner,
-because s and l each carried about 2 fF of wiring against the kit's 1 fF. With
+The wider strips of round 1 left both ratios above the limit at every corner.
+Round 1 also tried D straight into the clocked inverter with Q driven from s,
+which read 0.996 for clock-to-Q but 4.5 times the kit's window, because a D
+edge near the closing edge then moves Q by more than 10 % of the supply. With
 the clock devices at the rails s is one contact, and the window comes down to
 the kit's. dlxtp_1 now meets the window limit at tt and ff, misses it at ss by
 1.6 % and misses the clock-to-Q limit by 11 to 15 %.
@@ -554,11 +579,162 @@ loop and output inverters after s, which take 188 ps against the kit's 147 ps.
 l carries about 2.1 fF of wiring against the kit's 1.1 fF, and the output pfet
 is 0.79 um wide against the kit's 1.0 um. Halving the extracted capacitance of
 s and l in the netlist alone, with the layout unchanged, reads a clock-to-Q
-ratio of 0.988 at tt, so shorter wiring of l is the next step. A variant that
-joined the clock pin's pads in li1 read a window ratio of 0.943 at ss, but
-every route order left a met1 neck 80 nm wide on l, which fails drc. The cell
-router checks only the spacing between different nets and cannot see a neck
-within one net, so that variant was not kept.
+ratio of 0.988 at tt, so shorter wiring of l is the next step. The variant that
+joined the clock pin's pads in li1 reached the kit's window at ss, but every
+route order left a met1 neck 80 nm wide on l, which fails drc. The cell router
+checks only the spacing between different nets and cannot see a neck within
+one net, so that variant was not kept.
 
-Every attempt of both rounds is listed under finding E4 of
-doc/design_review.rst.
+Probe latches
+-------------
+
+Before the latches were drawn, the second review of the plan compared two
+probe latches (Design review, section Second review, cases 1 and 2). They are
+schematic-level netlists of kit devices (sky130_fd_pr__nfet_01v8 of 0.42 to
+0.52 um and sky130_fd_pr__pfet_01v8_hvt of 0.42 to 0.79 um, all L = 0.15 um).
+Both are transparent while GATE is high and have a clocked input inverter, a
+clocked feedback inverter, an output inverter and a local clock inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - latch
+     - loop
+     - Q
+   * - plan latch (latch_q_feedback)
+     - The clocked feedback inverter is driven by Q.
+     - Q is a node of the storage loop.
+   * - changed latch (latch_split_feedback)
+     - The clocked feedback inverter is driven by a small inverter on the
+       storage node.
+     - Q is driven from the storage node and is outside the loop.
+
+Every deck runs at ss_125C_1v60 (``.lib`` section ss of the kit's combined
+models, 1.6 V, 125 C) with ``.option gmin=1e-15`` and one thread. The inputs
+are straight ramps of 100 ps from rail to rail. Times are taken between the
+half-supply crossings, and setup is the time from D to the falling GATE. The
+stored value is read from Q 3 ns after GATE falls. Setup is bisected with 13
+steps between -300 ps and 1 ns. The capture limit is the least setup at which
+the new value is still stored, without the push-out bound.
+
+To run the decks latch_q_feedback.sp, latch_split_feedback.sp and
+latch_opening_edge.sp and print their figures, type::
+
+    make -C benches/probes
+
+This takes about 90 s on one core and writes the logs to build/probes.
+
+Q in the storage loop
+~~~~~~~~~~~~~~~~~~~~~
+
+In the first case D rises, so that Q goes from 0 to 1, with 5 fF or 50 fF on
+Q.
+
+.. list-table:: Case 1 at ss_125C_1v60
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - figure
+     - plan latch
+     - changed latch
+   * - D-to-Q with D 2 ns before closing, 5 fF
+     - 195 ps
+     - 205 ps
+   * - setup at 5 fF
+     - 133 ps
+     - 151 ps
+   * - capture limit at 5 fF
+     - 125 ps
+     - 134 ps
+   * - D-to-Q with D 2 ns before closing, 50 fF
+     - 760 ps
+     - 772 ps
+   * - setup at 50 fF
+     - 588 ps
+     - 141 ps
+   * - capture limit at 50 fF
+     - 477 ps
+     - 133 ps
+   * - Q after closing, 50 fF, D arriving by the setup at 5 fF
+     - 0.00 V (the 1 is lost)
+     - 1.60 V (the 1 is stored)
+
+With Q in the loop, the feedback inverter still sees the old Q when GATE falls
+and drives the storage node back, so the capture limit grows with the load on
+Q. With its own loop inverter, the capture limit of the changed latch moves by
+less than 1 ps between 5 fF and 50 fF. Its setup at 50 fF is shorter than at
+5 fF because the 10 % bound is taken on the longer D-to-Q of the larger load.
+
+Because the setup rule keeps the new value stored, a latch that loses data at
+the largest load shows a longer setup there (588 ps against 133 ps for the
+plan latch, and 141 ps against 151 ps for the changed one). The pass rule is
+that the setup measured at 5 fF must still store the new value at the largest
+Liberty load. At ss the kit's dlxtp_1 has a clock-to-Q of 368 ps against
+183 ps for the changed probe latch, so the extra inverter leaves the
+clock-to-Q row far from its limit.
+
+Opening edge and closing edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second case carries 5 fF on Q. GATE stores 0, D rises 1 ns before GATE
+opens, GATE is high for 2 ns, and D falls again.
+
+.. list-table:: Case 2 at ss_125C_1v60
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - D falls
+     - clock-to-Q, plan latch
+     - clock-to-Q, changed latch
+     - Q after closing, plan latch
+     - Q after closing, changed latch
+   * - 3 ns after opening (1 ns after closing)
+     - 173.5 ps
+     - 183.1 ps
+     - 1.60 V
+     - 1.60 V
+   * - 1 ns after opening
+     - 173.5 ps
+     - 183.1 ps
+     - 0.00 V
+     - 0.00 V
+
+A push-out search from the opening edge accepts the D change 1 ns after
+opening, although the value at the opening edge is not stored. Searched
+against the closing edge, the same deck finds a hold of -111 ps for the plan
+latch and -138 ps for the changed latch. That is the earliest D fall, before
+GATE crosses half supply, at which the 1 stays stored and Q stays within 10 %
+of the supply. Note that this hold belongs to a falling D, while the setup in
+the case 1 table belongs to a rising D, so the two do not form one window.
+
+Window readings
+~~~~~~~~~~~~~~~
+
+The review of the changes measured the window of the changed probe latch
+against the kit's dlxtp_1 with the decks latch_window_kit.sp and
+latch_window_split.sp (``make -C benches/review2``, ss_125C_1v60, one thread,
+``.option gmin=1e-15``, 100 ps ramps, 5 fF loads). Both latches keep the old
+value with D changing 68 to 212 ps before closing, so a hold searched only
+after closing is always 0. The ratio to the kit depends on how hold is read.
+
+.. list-table:: Window of the changed probe latch over the kit's dlxtp_1
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - reading of hold
+     - rising D
+     - falling D
+   * - held at 0 or later
+     - 0.67
+     - 2.08
+   * - signed, with the value stored
+     - 1.28
+     - 1.50
+   * - signed, with Q within 10 % of the supply
+     - 1.89
+     - 1.86
+
+The probe latch fails the window row under every signed reading, so the latch
+sizing had to be revisited before dlxtp_1 was drawn (Design review, section
+Review of the changes, finding R2).

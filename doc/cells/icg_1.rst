@@ -443,12 +443,86 @@ equals its goal of 17.517 um2.
 After extraction
 ----------------
 
-The icg spec bench (doc/benches.rst) measures the cell extracted with
-resistance and capacitance against dlclkp_1 extracted with capacitance only.
-Its figures at the three corners are in doc/spec.rst. The first drawn circuit
-read a CLK-to-GCLK ratio of 0.972, 0.906 and 1.033 at tt, ss and ff. The
-second CLK pfet speeds the falling GCLK, and dropping one output nfet keeps
-nb's load low for the rising GCLK, which gives 1.0045, 0.950 and 0.998. The
-attempts are listed under finding E3 of doc/design_review.rst. GATE must
-fall more than 240 ps (ff) to 560 ps (ss) before CLK rises to be taken, which
-is more than twice the kit's time. No row limits that setup.
+The icg bench of the spec benches (Spec benches) measures the cell extracted
+with resistance and capacitance against dlclkp_1, extracted the same way
+through signoff/kit.toml. Its figures at the three corners are on the page
+Specification figures. The rework below was measured while dlclkp_1 was still
+extracted with capacitance only.
+
+The first drawn circuit (15 sites) missed the CLK-to-GCLK limit at ff (Design
+review, section Spec benches after extraction, finding E3), where its falling
+GCLK took 111.4 ps against the kit's worse edge of 107.9 ps. Every attempt in
+the table was drawn, extracted with ``signoff extract`` and run with ``signoff
+sim signoff/monopitch.toml icg --corner CORNER``. Each cell holds the rising
+and falling CLK-to-GCLK delay in ps and the ratio of the worse edges. In the
+same bench the kit's dlclkp_1 reads 146.5 / 140.8 ps at tt, 236.1 / 199.0 ps
+at ss and 107.9 / 106.1 ps at ff.
+
+.. list-table:: CLK-to-GCLK after extraction
+   :header-rows: 1
+   :widths: 4 36 20 20 20
+
+   * - #
+     - change
+     - tt_027C_1v80
+     - ss_125C_1v60
+     - ff_n40C_1v95
+   * - 0
+     - 15 sites, one CLK pfet, output inverter of two nfet and two pfet
+       fingers
+     - 142.1 / 142.4, 0.972
+     - 214.0 / 196.2, 0.906
+     - 104.8 / 111.4, 1.033
+   * - 1
+     - two CLK pfet fingers, two output nfet fingers, nb joined across the
+       pad row
+     - not run
+     - not run
+     - 115.1 / 88.2, 1.067
+   * - 2
+     - two CLK pfet fingers, one output nfet finger, nb joined across the
+       pad row
+     - 145.1 / 126.9, 0.990
+     - 221.0 / 175.4, 0.936
+     - 106.2 / 98.9, 0.984
+   * - 3
+     - as 2, with nb joined in metal (current)
+     - 147.2 / 128.7, 1.0045
+     - 224.4 / 178.0, 0.950
+     - 107.7 / 100.3, 0.998
+   * - 4
+     - as 3, with the first CLK pfet on the one-sided slot
+     - 148.1 / 129.6, 1.010
+     - not run
+     - not run
+
+The second CLK pfet speeds the falling GCLK, and dropping one output nfet
+keeps nb's load low for the rising GCLK. Attempt 2 could not be drawn. Its li1
+crossing of nb lies 0.07 um from the crossing of en, under li.3's 0.17 um.
+Spacing the output group 0.12 um further right puts its last diffusion within
+0.08 um of the cell's edge, which fails difftap.3 in abutment, and moving the
+whole cell left leaves the clock inverter's output without a free landing. The
+current circuit, attempt 3, meets the limit at ss and ff and misses it at tt
+by 0.45 %.
+
+GATE must fall more than 240 ps (ff) to 560 ps (ss) before CLK rises to be
+taken, which is more than twice the kit's time. No row limits that setup.
+
+Glitch sweep start
+------------------
+
+The glitch sweep starts at the later of the kit's hold and the CLK rise,
+because a sweep from the kit's hold alone fails a good clock gate (Design
+review, section Review of the changes, finding R1). The deck icg_sweep_start.sp
+shows this at ss_125C_1v60 with schematic netlists of kit cells (``make -C
+benches/review2``, one thread, ``.option gmin=1e-15``, 100 ps ramps, 5 fF
+loads).
+
+The kit's dlclkp_1 has a hold of -71.4 ps for GATE rising and -167.0 ps for
+GATE falling, so a sweep from its hold starts while CLK is still low. The test
+gate is dlclkp_1 with 4 fF more on each of its two local clock nodes. Its
+CLK-to-GCLK is 175.3 ps against 175.2 ps for dlclkp_1, and its holds are
+-48.7 ps and -61.8 ps. Swept from the kit's hold, the test gate takes the new
+enable before CLK rises and gives a full GCLK pulse, which reads 81.6 for
+icg_glitch_high and 75 for icg_glitch_low against the limit of 0.1. For GATE
+edges 0 to 4,000 ps after CLK rises, both figures are 0.

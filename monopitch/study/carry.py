@@ -4,7 +4,9 @@ import sys
 import time
 
 from .figures import Report, checked, ratio, worse
-from .spice import RAMP, Ngspice, Setting, SimulationError, kit_netlist, ramps
+from .kit import FIXTURE
+from .kit import figures as kit_figures
+from .spice import GMIN, RAMP, Ngspice, Setting, SimulationError, deck_text, kit_netlist, ramps, tran
 from .waves import MeasureError, delay
 
 KIT = "sky130_fd_sc_hd__fa_1"
@@ -29,8 +31,7 @@ STEP = 4e-12
 # leakage states
 STATES = 32
 OPERANDS = ("A1", "A0", "B1", "B0", "CIN")
-RECORDED = {"own_current": "i(vd)", "kit_current": "i(vk)",
-            **{f"level_{port.lower()}": f"v({port.lower()})" for port in OPERANDS}}
+SUPPLIES = {"own": "vd", "kit": "vk"}
 
 # propagate: A1 = A0 = A = 1 and B1 = B0 = B = 0
 PROPAGATE = {"A1": "vpwr", "A0": "vpwr", "A": "vpwr", "B1": "vgnd", "B0": "vgnd", "B": "vgnd",
@@ -64,14 +65,23 @@ def chain(cell, prefix, stages):
     return lines
 
 
-def chains(cell):
-    """Own chain (carries o1 to o3) and the kit's (k1 to k6) on one carry in, which rises at RISE_AT and falls at
-    FALL_AT."""
+def chain_circuit(cell):
+    """One chain in propagate on a carry in that rises at RISE_AT and falls at FALL_AT: the own cell's carries
+    o1 to o3, or the kit's k1 to k6."""
+    stages, prefix = (KIT_STAGES, "k") if cell == KIT else (OWN_STAGES, "o")
     carry_in = ramps("vcin", "cin", "0", [(RISE_AT + RAMP / 2, "{vdd}"), (FALL_AT + RAMP / 2, "0")])
     lines = ["* supplies and carry in", "vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0", carry_in, "",
-             f"* {OWN_STAGES} {cell} in propagate", *chain(cell, "o", OWN_STAGES), "",
-             f"* {KIT_STAGES} {KIT} in propagate", *chain(KIT, "k", KIT_STAGES)]
+             f"* {stages} {cell} in propagate", *chain(cell, prefix, stages)]
     return "\n".join(lines) + "\n"
+
+
+def chain_probes(cell):
+    stages, prefix = (KIT_STAGES, "k") if cell == KIT else (OWN_STAGES, "o")
+    return ["v(cin)", *(f"v({prefix}{stage})" for stage in range(1, stages + 1))]
+
+
+def chain_name(cell):
+    return "chain_kit" if cell == KIT else f"chain_{NAMES[cell]}"
 
 
 # measures
@@ -112,16 +122,20 @@ def stage_ratio(own, kit):
     return ratios, worse(ratios)[1]
 
 
-def delays(ngspice, cell, vdd):
-    """Carry stage delays of both chains from one transient."""
-    nodes = [f"v(o{stage})" for stage in range(1, OWN_STAGES + 1)]
-    nodes += [f"v(k{stage})" for stage in range(1, KIT_STAGES + 1)]
-    waves = ngspice.transient(f"chains_{NAMES[cell]}", chains(cell), STOP, ["v(cin)", *nodes])
+def own_delays(ngspice, cell, vdd):
+    """Carry stage delay of the own chain's second stage."""
+    waves = ngspice.transient(chain_name(cell), chain_circuit(cell), STOP, chain_probes(cell))
     spans = windows()
-    for last in (f"v(o{OWN_STAGES})", f"v(k{KIT_STAGES})"):
-        reaches_rails(probe(waves, last), vdd, spans)
+    reaches_rails(probe(waves, f"v(o{OWN_STAGES})"), vdd, spans)
+    return stage(waves, "v(o1)", "v(o2)", vdd, spans)
+
+
+def kit_delays(ngspice, vdd):
+    """Delays of the kit chain's third and fourth stages, alone and together."""
+    waves = ngspice.transient(chain_name(KIT), chain_circuit(KIT), STOP, chain_probes(KIT))
+    spans = windows()
+    reaches_rails(probe(waves, f"v(k{KIT_STAGES})"), vdd, spans)
     return {
-        "own": stage(waves, "v(o1)", "v(o2)", vdd, spans),
         "kit_two": stage(waves, "v(k2)", "v(k4)", vdd, spans),
         "kit3": stage(waves, "v(k2)", "v(k3)", vdd, spans),
         "kit4": stage(waves, "v(k3)", "v(k4)", vdd, spans),
@@ -136,39 +150,52 @@ def state_bits(state):
     return dict(zip(OPERANDS, ((state >> shift) & 1 for shift in range(4, -1, -1))))
 
 
-def leakage_circuit():
-    """dbfa_1 and two chained kit fa_1 on the same operands, each on a supply of its own."""
+def recorded(side):
+    """Vectors of a leakage run: the supply current and the operand levels."""
+    if side not in SUPPLIES:
+        raise MeasureError(f"no leakage side {side}")
+    return {"current": f"i({SUPPLIES[side]})", **{f"level_{port.lower()}": f"v({port.lower()})" for port in OPERANDS}}
+
+
+def leakage_circuit(side):
+    """dbfa_1, or two chained kit fa_1, on the operands, with a supply of its own for VPWR and VPB."""
     operands = {port: port.lower() for port in OPERANDS}
     rails = {"VGND": "vgnd", "VNB": "vgnd"}
-    own = dict(rails, **operands, VPB="pd", VPWR="pd", COUT="dcout", SUM1="ds1", SUM0="ds0")
-    low = dict(rails, A="a0", B="b0", CIN="cin", VPB="pk", VPWR="pk", COUT="kc0", SUM="ks0")
-    high = dict(rails, A="a1", B="b1", CIN="kc0", VPB="pk", VPWR="pk", COUT="kc1", SUM="ks1")
     lines = [
         "* take branch currents to 1 fA, because the default 1 pA leaves a leakage of 15 pA 1.4 % off",
         ".option abstol=1e-15",
         "vgnd vgnd 0 0",
         *(f"v{net} {net} 0 0" for net in operands.values()),
-        "vd pd 0 {vdd}",
-        "vk pk 0 {vdd}",
-        instance("xd", "dbfa_1", own),
-        instance("xk0", KIT, low),
-        instance("xk1", KIT, high),
     ]
+    if side == "own":
+        own = dict(rails, **operands, VPB="pd", VPWR="pd", COUT="dcout", SUM1="ds1", SUM0="ds0")
+        lines += ["vd pd 0 {vdd}", instance("xd", "dbfa_1", own)]
+    elif side == "kit":
+        low = dict(rails, A="a0", B="b0", CIN="cin", VPB="pk", VPWR="pk", COUT="kc0", SUM="ks0")
+        high = dict(rails, A="a1", B="b1", CIN="kc0", VPB="pk", VPWR="pk", COUT="kc1", SUM="ks1")
+        lines += ["vk pk 0 {vdd}", instance("xk0", KIT, low), instance("xk1", KIT, high)]
+    else:
+        raise MeasureError(f"no leakage side {side}")
     return "\n".join(lines) + "\n"
 
 
-def leakage_script(vdd, states):
+def leakage_script(vdd, states, side):
     """One operating point per state, then a plot with one row per state."""
+    vectors = recorded(side)
     lines = []
     for state in states:
         lines += [f"alter v{port.lower()} dc = {bit * vdd:.6g}" for port, bit in state_bits(state).items()]
         lines.append("op")
     lines += ["setplot new", f"let state = vector({len(states)})"]
-    lines += [f"let {name} = state * 0" for name in RECORDED]
+    lines += [f"let {name} = state * 0" for name in vectors]
     for index, state in enumerate(states):
         lines.append(f"let state[{index}] = {state}")
-        lines += [f"let {name}[{index}] = op{index + 1}.{vector}" for name, vector in RECORDED.items()]
+        lines += [f"let {name}[{index}] = op{index + 1}.{vector}" for name, vector in vectors.items()]
     return "\n".join(lines)
+
+
+def leakage_name(side):
+    return f"leakage_{side}"
 
 
 def drawn(name, value):
@@ -179,18 +206,19 @@ def drawn(name, value):
     return current
 
 
-def leakage(ngspice, vdd, states=range(STATES)):
-    """Current in pA that dbfa_1 and the two kit fa_1 draw from their VPWR and VPB source, per state."""
+def leakage(ngspice, vdd, side, states=range(STATES)):
+    """Current in pA that dbfa_1, or the two kit fa_1, draw from their VPWR and VPB source, per state."""
     states = list(states)
     if not states:
         raise MeasureError("no input state to run")
-    columns = ngspice.run("leakage", leakage_circuit(), leakage_script(vdd, states), list(RECORDED))
-    return leakage_rows(columns, vdd, states)
+    columns = ngspice.run(leakage_name(side), leakage_circuit(side), leakage_script(vdd, states, side),
+                          list(recorded(side)))
+    return leakage_rows(columns, vdd, states, side)
 
 
-def leakage_rows(columns, vdd, states):
-    """Own and kit current per state, refusing a row whose operands are not the state's."""
-    for name in ("state", *RECORDED):
+def leakage_rows(columns, vdd, states, side):
+    """Current per state, refusing a row whose operands are not the state's."""
+    for name in ("state", *recorded(side)):
         if len(columns.get(name, ())) != len(states):
             raise MeasureError(f"leakage: {len(columns.get(name, ()))} values of {name} for {len(states)} states")
     currents = {}
@@ -201,19 +229,49 @@ def leakage_rows(columns, vdd, states):
             level = columns[f"level_{port.lower()}"][index]
             if abs(level - bit * vdd) > 1e-3:
                 raise MeasureError(f"leakage: {port} stands at {level:.4g} V in state {state}")
-        currents[state] = (drawn(f"own current in state {state}", columns["own_current"][index]),
-                           drawn(f"kit current in state {state}", columns["kit_current"][index]))
+        currents[state] = drawn(f"{side} current in state {state}", columns["current"][index])
     return currents
 
 
 def mean_leakage(currents):
-    """Mean own and kit current over every one of the 32 states."""
+    """Mean current over every one of the 32 states."""
     missing = sorted(set(range(STATES)) - set(currents))
     if missing:
         raise MeasureError(f"no leakage for states {missing}")
-    own = sum(currents[state][0] for state in range(STATES)) / STATES
-    kit = sum(currents[state][1] for state in range(STATES)) / STATES
-    return own, kit
+    return sum(currents[state] for state in range(STATES)) / STATES
+
+
+# kit figures
+def kit_cells(bench):
+    return [KIT]
+
+
+def kit_decks(bench, vdd):
+    """The kit's chain and leakage decks, as the kit figures run them."""
+    return [deck_text(chain_name(KIT), chain_circuit(KIT), tran(STEP, STOP), chain_probes(KIT), GMIN),
+            deck_text(leakage_name("kit"), leakage_circuit("kit"), leakage_script(vdd, range(STATES), "kit"),
+                      list(recorded("kit")), GMIN)]
+
+
+def measure_kit(bench, setting):
+    """Stage delays of the kit chain and the mean leakage of two kit fa_1, in ps and pA."""
+    ngspice = Ngspice(setting, [kit_netlist(KIT)], step=STEP)
+    report(KIT, f"chain and leakage at {setting.corner}")
+    measured = kit_delays(ngspice, setting.vdd)
+    values = {}
+    for key, name in (("kit_two", "kit_two_stages"), ("kit3", "kit_stage3"), ("kit4", "kit_stage4")):
+        for edge in EDGES:
+            values[f"{name}_{edge}_ps"] = measured[key][edge] * 1e12
+    values["kit_leakage_pa"] = mean_leakage(leakage(ngspice, setting.vdd, "kit"))
+    return values
+
+
+def kit_stages(values, name):
+    """One kind of kit stage delay per edge, in seconds, from the kit figures."""
+    missing = [f"{name}_{edge}_ps" for edge in EDGES if f"{name}_{edge}_ps" not in values]
+    if missing:
+        raise MeasureError(f"the kit figures hold no {', '.join(missing)}")
+    return {edge: values[f"{name}_{edge}_ps"] * 1e-12 for edge in EDGES}
 
 
 # bench
@@ -222,39 +280,39 @@ def bench(cell, setting, out=None):
         raise MeasureError(f"no carry bench for {cell}: give one of {', '.join(NAMES)}")
     name = NAMES[cell]
     figures = Report(out)
-    ngspice = Ngspice(setting, [setting.netlist, kit_netlist(KIT)], step=STEP)
+    kit = kit_figures("carry", setting)
+    ngspice = Ngspice(setting, [setting.netlist], step=STEP)
 
-    # run both chains
+    # run the own chain
     begun = time.monotonic()
-    report(cell, f"{cell} and {KIT} chains at {setting.corner}")
-    measured = delays(ngspice, cell, setting.vdd)
-    report(cell, f"chains took {time.monotonic() - begun:.1f} s")
+    report(cell, f"{cell} chain at {setting.corner}, the kit's figures from {FIXTURE.name}")
+    own = own_delays(ngspice, cell, setting.vdd)
+    report(cell, f"chain took {time.monotonic() - begun:.1f} s")
 
     # Compare fa_1 with kit stage 3, which stage 2 drives and stage 4 loads, as for dbfa_1.
-    kit = measured["kit_two"] if cell == "dbfa_1" else measured["kit3"]
-    ratios, stage_worse = stage_ratio(measured["own"], kit)
+    ratios, stage_worse = stage_ratio(own, kit_stages(kit, "kit_two_stages" if cell == "dbfa_1" else "kit_stage3"))
     figures.add("stage_ratio", stage_worse)
     for edge in EDGES:
         figures.add(f"ratio_{edge}", ratios[edge])
     for edge in EDGES:
-        figures.ps(f"{name}_stage_{edge}", measured["own"][edge])
-    if cell == "dbfa_1":
-        for edge in EDGES:
-            figures.ps(f"kit_two_stages_{edge}", measured["kit_two"][edge])
-    for number in (3, 4) if cell == "dbfa_1" else (3,):
-        for edge in EDGES:
-            figures.ps(f"kit_stage{number}_{edge}", measured[f"kit{number}"][edge])
+        figures.ps(f"{name}_stage_{edge}", own[edge])
+    names = ("kit_two_stages", "kit_stage3", "kit_stage4") if cell == "dbfa_1" else ("kit_stage3",)
+    for kind in names:
+        for edge, value in kit_stages(kit, kind).items():
+            figures.ps(f"{kind}_{edge}", value)
     if cell != "dbfa_1":
         return figures
 
     # leakage over the 32 states
     begun = time.monotonic()
-    report(cell, f"leakage of {cell} and two {KIT} over {STATES} states")
-    own, kit_pair = mean_leakage(leakage(ngspice, setting.vdd))
+    report(cell, f"leakage of {cell} over {STATES} states")
+    own_leakage = mean_leakage(leakage(ngspice, setting.vdd, "own"))
     report(cell, f"leakage took {time.monotonic() - begun:.1f} s")
-    figures.add("dbfa_leakage_pa", own)
-    figures.add("kit_leakage_pa", kit_pair)
-    figures.add("leakage_ratio", ratio("leakage", own, kit_pair))
+    if "kit_leakage_pa" not in kit:
+        raise MeasureError("the kit figures hold no kit_leakage_pa")
+    figures.add("dbfa_leakage_pa", own_leakage)
+    figures.add("kit_leakage_pa", kit["kit_leakage_pa"])
+    figures.add("leakage_ratio", ratio("leakage", own_leakage, kit["kit_leakage_pa"]))
     return figures
 
 
@@ -263,11 +321,14 @@ def main(argv=None):
     if len(argv) != 1:
         print("usage: python3 -m monopitch.study.carry dbfa_1|fa_1", file=sys.stderr)
         return 2
+    begun = time.monotonic()
     try:
-        bench(argv[0], Setting.from_environment())
+        setting = Setting.from_environment()
+        bench(argv[0], setting)
     except (SimulationError, MeasureError) as error:
         print(f"carry bench {argv[0]}: {error}", file=sys.stderr)
         return 1
+    report(argv[0], f"bench at {setting.corner} took {time.monotonic() - begun:.1f} s")
     return 0
 
 

@@ -1,10 +1,13 @@
 """Clock gate spec bench"""
 
 import sys
+import time
 
 from .figures import Report, checked, ratio, worse
+from .kit import FIXTURE
+from .kit import figures as kit_figures
 from .search import bisect_together, resolution
-from .spice import RAMP, Ngspice, Setting, SimulationError, kit_netlist, ramps
+from .spice import Ngspice, Renderer, Setting, SimulationError, kit_netlist, ramps
 from .waves import MeasureError, Wave, crossing, crossings, delay, excursion, settled, transition
 
 # CLK of the hold and sweep runs, rising through half supply at a lead,
@@ -164,15 +167,23 @@ def sweep_times(start, end, points=SWEEP_POINTS):
 
 # runs
 class Bench:
-    """Transients of icg_1 and the kit's dlclkp_1 at one corner."""
+    """Transients of icg_1, or of the kit's dlclkp_1, at one corner."""
 
-    def __init__(self, setting):
-        self.vdd = setting.vdd
-        self.spice = Ngspice(setting, [setting.netlist, kit_netlist(KIT)], step=STEP)
+    def __init__(self, vdd, spice, side="own"):
+        if side not in ("own", "kit"):
+            raise SimulationError(f"unknown side {side}")
+        self.vdd = vdd
+        self.side = side
+        self.searches = tuple(search for search in SEARCHES if search[0] == side)
+        self.spice = spice
 
     def transient(self, name, rows, rise):
         probes = ["v(clk)", *(f"v(gclk_{row[1]})" for row in rows)]
         return self.spice.transient(name, circuit(rows, rise), rise + HIGH + TAIL, probes)
+
+    def hold_rows(self, offsets):
+        return [(side, f"{side}_{edge}", edge, HOLD_LEAD + offset)
+                for (side, edge), offset in zip(self.searches, offsets)]
 
     def holds(self):
         """Hold of GATE per (side, edge), after the CLK rise, by bisection."""
@@ -181,21 +192,23 @@ class Bench:
         def judge(offsets):
             nonlocal trial
             trial += 1
-            report(f"hold run {trial} of {HOLD_STEPS + 2}")
-            rows = [(side, f"{side}_{edge}", edge, HOLD_LEAD + offset)
-                    for (side, edge), offset in zip(SEARCHES, offsets)]
-            waves = self.transient(f"hold_{trial}", rows, HOLD_LEAD)
+            report(f"{self.side} hold run {trial} of {HOLD_STEPS + 2}")
+            waves = self.transient(f"hold_{self.side}_{trial}", self.hold_rows(offsets), HOLD_LEAD)
             rise, fall, _ = clock_edges(probe(waves, "v(clk)"), self.vdd)
             return [as_old_enable(probe(waves, f"v(gclk_{side}_{edge})"), self.vdd, edge, rise, fall)
-                    for side, edge in SEARCHES]
+                    for side, edge in self.searches]
 
-        count = len(SEARCHES)
+        count = len(self.searches)
         found = bisect_together(judge, [HOLD_BOUND] * count, [-HOLD_BOUND] * count, HOLD_STEPS)
-        return dict(zip(SEARCHES, found))
+        return dict(zip(self.searches, found))
+
+    def kit_delay(self):
+        """CLK-to-GCLK of the kit's cell, in the sweep run's timing."""
+        return self.transient("delay_kit", [("kit", "delay_kit", None, 0.0)], SWEEP_LEAD)
 
     def sweeps(self, starts):
-        """CLK-to-GCLK of both cells and one GCLK per sweep point, in one run."""
-        rows = [("own", "delay_own", None, 0.0), ("kit", "delay_kit", None, 0.0)]
+        """CLK-to-GCLK of icg_1 and one GCLK per sweep point, in one run."""
+        rows = [("own", "delay_own", None, 0.0)]
         names = {}
         for sweep, edge in SWEEPS.items():
             times = sweep_times(SWEEP_LEAD + starts[edge], SWEEP_LEAD + HIGH)
@@ -205,15 +218,31 @@ class Bench:
         return self.transient("sweep", rows, SWEEP_LEAD), names
 
 
-def run(setting, figures):
+def clock_figures(waves, side, vdd):
+    """CLK-to-GCLK of one side per edge and the worse, in ps."""
+    delays, worst = clock_to_gclk(probe(waves, "v(clk)"), probe(waves, f"v(gclk_delay_{side})"), vdd)
+    values = {f"{side}_clock_to_gclk_{edge}_ps": value * 1e12 for edge, value in delays.items()}
+    values[f"{side}_clock_to_gclk_worse_ps"] = worst * 1e12
+    return values
+
+
+KIT_FIGURES = (*(f"kit_hold_gate_{edge}_ps" for edge in EDGES), *(f"kit_clock_to_gclk_{edge}_ps" for edge in EDGES),
+               "kit_clock_to_gclk_worse_ps")
+
+
+def run(setting, figures, kit):
     vdd = setting.vdd
-    bench = Bench(setting)
+    missing = [name for name in KIT_FIGURES if name not in kit]
+    if missing:
+        raise MeasureError(f"the kit figures hold no {', '.join(missing)}")
+    bench = Bench(vdd, Ngspice(setting, [setting.netlist], step=STEP))
 
     # hold of GATE
-    holds = bench.holds()
+    holds = {("own", edge): hold for (_, edge), hold in bench.holds().items()}
+    holds.update({("kit", edge): kit[f"kit_hold_gate_{edge}_ps"] * 1e-12 for edge in EDGES})
     figures.ps("hold_resolution", resolution(HOLD_BOUND, -HOLD_BOUND, HOLD_STEPS))
-    for (side, edge), hold in holds.items():
-        figures.ps(f"{side}_hold_gate_{edge}", hold)
+    for side, edge in SEARCHES:
+        figures.ps(f"{side}_hold_gate_{edge}", holds[side, edge])
 
     # sweep windows and own hold margins
     starts = {edge: sweep_start(holds["kit", edge]) for edge in EDGES}
@@ -229,13 +258,11 @@ def run(setting, figures):
     rise, fall, slew = clock_edges(clk, vdd)
     figures.ps("clk_slew", slew)
     figures.ps("sweep_end", fall - rise)
-    worst = {}
-    for side in ("own", "kit"):
-        delays, worst[side] = clock_to_gclk(clk, probe(waves, f"v(gclk_delay_{side})"), vdd)
-        for edge, value in delays.items():
-            figures.ps(f"{side}_clock_to_gclk_{edge}", value)
-        figures.ps(f"{side}_clock_to_gclk_worse", worst[side])
-    figures.add("clock_to_gclk_ratio", ratio("clock_to_gclk", worst["own"], worst["kit"]))
+    values = dict(clock_figures(waves, "own", vdd), **{name: kit[name] for name in KIT_FIGURES[2:]})
+    for name, value in values.items():
+        figures.add(name, value)
+    figures.add("clock_to_gclk_ratio", ratio("clock_to_gclk", values["own_clock_to_gclk_worse_ps"],
+                                             values["kit_clock_to_gclk_worse_ps"]))
 
     # glitches
     for sweep in SWEEPS:
@@ -247,14 +274,41 @@ def run(setting, figures):
     report(f"{bench.spice.runs} ngspice runs")
 
 
+# kit figures
+def kit_cells(bench):
+    return [KIT]
+
+
+def kit_decks(bench, vdd):
+    """The kit's delay deck and the first deck of its hold search, with the search's bounds and steps."""
+    renderer = Renderer(STEP)
+    bench = Bench(vdd, renderer, "kit")
+    bench.transient("hold_kit_1", bench.hold_rows([HOLD_BOUND] * len(bench.searches)), HOLD_LEAD)
+    bench.kit_delay()
+    constants = f"* hold search: bound {HOLD_BOUND:.6g} s, {HOLD_STEPS} steps"
+    return [*renderer.decks, constants]
+
+
+def measure_kit(bench, setting):
+    """Hold of GATE per edge and CLK-to-GCLK of the kit's dlclkp_1, in ps."""
+    clock = Bench(setting.vdd, Ngspice(setting, [kit_netlist(KIT)], step=STEP), "kit")
+    values = {f"kit_hold_gate_{edge}_ps": hold * 1e12 for (_, edge), hold in clock.holds().items()}
+    values.update(clock_figures(clock.kit_delay(), "kit", setting.vdd))
+    return values
+
+
 def main(environment=None):
+    begun = time.monotonic()
     try:
         setting = Setting.from_environment(environment)
         report(f"{setting.corner}, {setting.vdd} V, {setting.temp} C")
-        run(setting, Report())
+        kit = kit_figures("icg", setting)
+        report(f"the kit's figures from {FIXTURE.name}")
+        run(setting, Report(), kit)
     except (SimulationError, MeasureError) as error:
         print(f"icg: {error}", file=sys.stderr)
         return 1
+    report(f"bench at {setting.corner} took {time.monotonic() - begun:.1f} s")
     return 0
 
 

@@ -2,11 +2,14 @@
 
 import argparse
 import sys
+import time
 from dataclasses import dataclass
 
 from .figures import Report, ratio, worse
+from .kit import FIXTURE
+from .kit import figures as kit_figures
 from .search import bisect_together, resolution
-from .spice import RAMP, Ngspice, Setting, SimulationError, kit_netlist, ramps
+from .spice import RAMP, Ngspice, Renderer, Setting, SimulationError, kit_netlist, ramps
 from .waves import MeasureError, crossing, delay, settled
 
 # clock timing of every transient: open, shut, open again, close
@@ -128,10 +131,14 @@ def stored_new(waves, side, edge, vdd):
 
 
 class Bench:
-    """Clock-to-Q, setup, hold and window of one latch against the kit's."""
+    """Clock-to-Q, setup, hold and window of one side of a latch bench, own or kit."""
 
-    def __init__(self, cell, simulator, vdd, report):
+    def __init__(self, cell, simulator, vdd, report, side="own"):
         self.pair = latches(cell)
+        self.chosen = [latch for latch in self.pair if latch.side == side]
+        if not self.chosen:
+            raise SimulationError(f"no latch on side {side}")
+        self.side = side
         self.simulator = simulator
         self.vdd = vdd
         self.report = report
@@ -153,14 +160,14 @@ class Bench:
     def delays(self):
         """Clock-to-Q from the opening edge and the reference D-to-Q, both edges."""
         trials = {}
-        for latch in self.pair:
+        for latch in self.chosen:
             for edge in EDGES:
                 trials[f"{latch.side}_c2q_{edge}"] = (latch, edge, (SHUT + OPEN) / 2)
                 trials[f"{latch.side}_ref_{edge}"] = (latch, edge, CLOSE - REFERENCE)
         waves = self.run(trials)
         opening = self.opening(waves)
         clock_to_q, reference = {}, {}
-        for latch in self.pair:
+        for latch in self.chosen:
             for edge in EDGES:
                 output = waves[f"v(q{latch.side}_c2q_{edge})"]
                 clock_to_q[latch.side, edge] = crossing(output, self.vdd / 2, edge, opening) - opening
@@ -170,18 +177,21 @@ class Bench:
         return clock_to_q, reference
 
     def searches(self):
-        return [(latch, edge, kind) for latch in self.pair for edge in EDGES for kind in ("setup", "hold")]
+        return [(latch, edge, kind) for latch in self.chosen for edge in EDGES for kind in ("setup", "hold")]
 
-    def window(self, reference, searches=None):
-        """Setup and hold of each D edge, own and kit searched in the same transients."""
-        searches = self.searches() if searches is None else searches
-
+    def search_trials(self, searches, offsets):
         def arrival(kind, offset, closing):
             return closing - offset if kind == "setup" else closing + offset
 
+        return {f"{latch.side}_{kind}_{edge}": (latch, edge, arrival(kind, offset, CLOSE))
+                for (latch, edge, kind), offset in zip(searches, offsets)}
+
+    def window(self, reference, searches=None):
+        """Setup and hold of each D edge, every search in the same transients."""
+        searches = self.searches() if searches is None else searches
+
         def judge(offsets):
-            trials = {f"{latch.side}_{kind}_{edge}": (latch, edge, arrival(kind, offset, CLOSE))
-                      for (latch, edge, kind), offset in zip(searches, offsets)}
+            trials = self.search_trials(searches, offsets)
             waves = self.run(trials)
             closing = self.closing(waves)
             if abs(closing - CLOSE) > RAMP / 2:
@@ -207,67 +217,122 @@ class Bench:
         longer than the run to settle a large load.
         """
         trials = {f"{latch.side}_load_{edge}": (latch, edge, CLOSE - setups[latch.side, edge])
-                  for latch in self.pair for edge in EDGES}
-        inner = [f"v(xown_load_{edge}.s)" for edge in EDGES]
+                  for latch in self.chosen for edge in EDGES}
+        inner = [f"v(xown_load_{edge}.s)" for edge in EDGES if self.side == "own"]
         waves = self.run(trials, LONG, load, inner)
         stored = {}
-        for latch in self.pair:
+        for latch in self.chosen:
             for edge in EDGES:
                 stored[latch.side, edge] = stored_new(waves, latch.side, edge, self.vdd)
         return stored
 
-    def measure(self):
+    def side_figures(self):
+        """Clock-to-Q, D-to-Q, setup, hold, window and storage at the largest load per edge, in ps."""
+        side, values = self.side, {}
+        clock_to_q, reference = self.delays()
+        for edge in EDGES:
+            values[f"{side}_clock_to_q_q_{edge}_ps"] = clock_to_q[side, edge] * 1e12
+        for edge in EDGES:
+            values[f"{side}_d_to_q_d_{edge}_ps"] = reference[side, edge] * 1e12
+
+        found = self.window(reference)
+        setups = {}
+        for latch in self.chosen:
+            for edge in EDGES:
+                setup, hold = found[latch, edge, "setup"], found[latch, edge, "hold"]
+                setups[side, edge] = setup
+                values[f"{side}_setup_d_{edge}_ps"] = setup * 1e12
+                values[f"{side}_hold_d_{edge}_ps"] = hold * 1e12
+                values[f"{side}_window_d_{edge}_ps"] = (setup + hold) * 1e12
+
+        stored = self.stored_at_load(setups, MAX_LOAD)
+        for edge in EDGES:
+            values[f"{side}_stored_max_load_d_{edge}"] = float(stored[side, edge])
+        return values
+
+    def measure(self, kit):
+        """The own side's figures against the kit's, and the row figures."""
         report = self.report
         report.add("supply_v", self.vdd)
         report.add("resolution_ps", resolution(BOUND, -BOUND, STEPS) * 1e12)
-        clock_to_q, reference = self.delays()
-        for (side, edge), value in sorted(clock_to_q.items()):
-            report.ps(f"{side}_clock_to_q_q_{edge}", value)
-        for (side, edge), value in sorted(reference.items()):
-            report.ps(f"{side}_d_to_q_d_{edge}", value)
-
-        found = self.window(reference)
-        setups, windows = {}, {}
-        for latch in self.pair:
-            for edge in EDGES:
-                setup, hold = found[latch, edge, "setup"], found[latch, edge, "hold"]
-                setups[latch.side, edge] = setup
-                windows[latch.side, edge] = setup + hold
-                report.ps(f"{latch.side}_setup_d_{edge}", setup)
-                report.ps(f"{latch.side}_hold_d_{edge}", hold)
-                report.ps(f"{latch.side}_window_d_{edge}", setup + hold)
+        values = self.side_figures()
+        missing = [name.replace("own_", "kit_", 1) for name in values if name.replace("own_", "kit_", 1) not in kit]
+        if missing:
+            raise MeasureError(f"the kit figures hold no {', '.join(missing)}")
+        values.update({name.replace("own_", "kit_", 1): kit[name.replace("own_", "kit_", 1)] for name in list(values)})
+        for name, value in values.items():
+            report.add(name, value)
 
         figures = {}
-        for kind, values in (("clock_to_q", clock_to_q), ("window", windows)):
+        for kind, pin in (("clock_to_q", "q"), ("window", "d")):
             sides = {}
             for side in ("own", "kit"):
-                edge, value = worse({edge: values[side, edge] for edge in EDGES})
-                sides[side] = value
-                report.ps(f"{side}_{kind}", value)
+                sides[side] = worse({edge: values[f"{side}_{kind}_{pin}_{edge}_ps"] for edge in EDGES})[1]
+                report.add(f"{side}_{kind}_ps", sides[side])
             figures[kind] = report.add(f"{kind}_ratio", ratio(kind, sides["own"], sides["kit"]))
 
-        stored = self.stored_at_load(setups, MAX_LOAD)
         report.add("max_load_ff", MAX_LOAD * 1e15)
-        for (side, edge), value in sorted(stored.items()):
-            report.add(f"{side}_stored_max_load_d_{edge}", int(value))
-        report.add("stored_at_max_load", int(stored["own", "rise"] and stored["own", "fall"]))
+        report.add("stored_at_max_load", int(values["own_stored_max_load_d_rise"] and
+                                             values["own_stored_max_load_d_fall"]))
         report.add("transients", self.count)
         return figures
+
+
+# kit figures
+BENCHES = {"dlxtp": "dlxtp_1", "dlxtn": "dlxtn_1"}
+
+
+def cell_of(bench):
+    if bench not in BENCHES:
+        raise SimulationError(f"no latch bench {bench}")
+    return BENCHES[bench]
+
+
+def kit_cells(bench):
+    return [latches(cell_of(bench))[1].cell]
+
+
+def kit_decks(bench, vdd):
+    """The kit's clock-to-Q deck and the first deck of its searches, with the search's bounds and steps."""
+    renderer = Renderer()
+    latch = Bench(cell_of(bench), renderer, vdd, None, side="kit")
+    trials = {}
+    for one in latch.chosen:
+        for edge in EDGES:
+            trials[f"{one.side}_c2q_{edge}"] = (one, edge, (SHUT + OPEN) / 2)
+            trials[f"{one.side}_ref_{edge}"] = (one, edge, CLOSE - REFERENCE)
+    latch.run(trials)
+    searches = latch.searches()
+    latch.run(latch.search_trials(searches, [BOUND] * len(searches)))
+    constants = (f"* searches: bound {BOUND:.6g} s, {STEPS} steps, reference at {REFERENCE:.6g} s, hold from "
+                 f"{HOLD_FROM:.6g} s, largest load {MAX_LOAD:.6g} F over {LONG:.6g} s")
+    return [*renderer.decks, constants]
+
+
+def measure_kit(bench, setting):
+    cell = cell_of(bench)
+    kit = latches(cell)[1]
+    simulator = Ngspice(setting, [kit_netlist(kit.cell)])
+    print(f"{kit.cell} at {setting.corner}", file=sys.stderr, flush=True)
+    return Bench(cell, simulator, setting.vdd, None, side="kit").side_figures()
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Latch spec bench, run by signoff at one corner.")
     parser.add_argument("cell", choices=sorted(CELLS))
     args = parser.parse_args(argv)
+    begun = time.monotonic()
     try:
         setting = Setting.from_environment()
-        own, kit = latches(args.cell)
-        simulator = Ngspice(setting, [setting.netlist, kit_netlist(kit.cell)])
-        print(f"{args.cell} at {setting.corner}", file=sys.stderr, flush=True)
-        Bench(args.cell, simulator, setting.vdd, Report()).measure()
+        bench = {cell: name for name, cell in BENCHES.items()}[args.cell]
+        kit = kit_figures(bench, setting)
+        simulator = Ngspice(setting, [setting.netlist])
+        print(f"{args.cell} at {setting.corner}, the kit's figures from {FIXTURE.name}", file=sys.stderr, flush=True)
+        Bench(args.cell, simulator, setting.vdd, Report()).measure(kit)
     except (SimulationError, MeasureError) as error:
         print(f"latch bench: {error}", file=sys.stderr)
         return 1
+    print(f"latch bench {args.cell}: bench at {setting.corner} took {time.monotonic() - begun:.1f} s", file=sys.stderr)
     return 0
 
 

@@ -80,7 +80,7 @@ def header(corner):
 
 def local_setting(corner, folder, netlist):
     """A setting for a run outside signoff, with the corner's header written into the folder."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner))
     _, vdd, temp = CORNERS[corner]
@@ -107,10 +107,14 @@ def ramps(name, node, start, edges):
 
 
 def kit_netlist(cell, folder=None):
-    """The netlist that signoff extract wrote for one of the kit's cells."""
+    """The netlist that signoff extract wrote for one of the kit's cells, refused without resistance."""
     path = (ROOT / "build" / "extracted" if folder is None else Path(folder)) / f"{cell}.spice"
     if not path.is_file():
         raise SimulationError(f"no extracted netlist {path}: run make first")
+    # Refuse a netlist without resistors, because a kit cell that signoff/kit.toml
+    # does not list is extracted with capacitance alone and without a warning.
+    if not any(line[:1] in "Rr" for line in path.read_text().splitlines()):
+        raise SimulationError(f"{path} holds no resistor: extract {cell} through signoff/kit.toml")
     return path
 
 
@@ -138,10 +142,49 @@ def read_table(path):
     return columns
 
 
+INIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+GMIN = 1e-15
+STEP = 1e-12
+
+
+def tran(step, stop):
+    return f"tran {step:.6g} {stop:.6g}"
+
+
+def deck_text(name, circuit, analysis, probes, gmin, includes=()):
+    """A deck that runs one analysis and writes the probed vectors to NAME.dat."""
+    return "\n".join([
+        f"{name}",
+        *(f".include {path}" for path in includes),
+        f".option gmin={gmin:.3g}",
+        # solve with KLU, about three times faster than Sparse on many instances
+        ".option klu",
+        circuit.strip(),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        analysis,
+        f"wrdata {name}.dat {' '.join(probes)}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def check_init(folder):
+    """Refuse a run folder whose .spiceinit does not set HSPICE compatibility, which the kit's models need."""
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"no {path}")
+    if "set ngbehavior=hsa" not in (line.strip() for line in path.read_text().splitlines()):
+        raise SimulationError(f"{path} does not set ngbehavior=hsa, so the kit's models would read other leakage")
+
+
 class Ngspice:
     """One folder of decks that share the corner's header and the cells' netlists."""
 
-    def __init__(self, setting, netlists, step=1e-12, gmin=1e-15):
+    def __init__(self, setting, netlists, step=STEP, gmin=GMIN):
         self.setting = setting
         self.gmin = gmin
         self.netlists = [Path(path) for path in netlists]
@@ -152,31 +195,14 @@ class Ngspice:
     def write_init(self):
         # Write the start-up file that ngspice reads from its working folder,
         # because the kit's models need HSPICE compatibility and a run must use one thread.
-        lines = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
-        (self.setting.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        (self.setting.folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
 
     def deck(self, name, circuit, analysis, probes):
-        includes = [self.setting.header, *self.netlists]
-        return "\n".join([
-            f"{name}",
-            *(f".include {path}" for path in includes),
-            f".option gmin={self.gmin:.3g}",
-            # solve with KLU, about three times faster than Sparse on many instances
-            ".option klu",
-            circuit.strip(),
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
-            analysis,
-            f"wrdata {name}.dat {' '.join(probes)}",
-            ".endc",
-            ".end",
-            "",
-        ])
+        return deck_text(name, circuit, analysis, probes, self.gmin, [self.setting.header, *self.netlists])
 
     def run(self, name, circuit, analysis, probes):
         folder = self.setting.folder
+        check_init(folder)
         (folder / f"{name}.sp").write_text(self.deck(name, circuit, analysis, probes))
         (folder / f"{name}.dat").unlink(missing_ok=True)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -194,7 +220,7 @@ class Ngspice:
 
     def transient(self, name, circuit, stop, probes):
         """Waves of the probed vectors over a transient to stop, at most one step apart."""
-        columns = self.run(name, circuit, f"tran {self.step:.6g} {stop:.6g}", probes)
+        columns = self.run(name, circuit, tran(self.step, stop), probes)
         time = columns.get("time")
         if not time:
             raise SimulationError(f"{name}: no time column")
@@ -220,3 +246,15 @@ class Ngspice:
                 raise SimulationError(f"{name}: no single value of {probe}")
             values[probe] = column[0]
         return values
+
+
+class Renderer:
+    """Stands in for Ngspice and keeps the decks of the transients that a bench asks for, without includes."""
+
+    def __init__(self, step=STEP, gmin=GMIN):
+        self.step = step
+        self.gmin = gmin
+        self.decks = []
+
+    def transient(self, name, circuit, stop, probes):
+        self.decks.append(deck_text(name, circuit, tran(self.step, stop), probes, self.gmin))

@@ -8,8 +8,9 @@ its reviews and the template are described in doc/.
 
 | command | does |
 |---|---|
-| `make` | sets up `.venv`, draws every cell to GDS, writes its LEF abstract and extracts it with `signoff extract` |
-| `make test` | runs the Icarus bench and the unit tests, then `signoff run signoff/monopitch.toml`, which also runs the spec benches at three corners |
+| `make` | sets up `.venv`, draws every cell to GDS, writes its LEF abstract and extracts it with `signoff extract`, and extracts the kit's compared cells through `signoff/kit.toml` |
+| `make test` | runs the Icarus bench and the unit tests (one pytest worker per core), then `signoff run signoff/monopitch.toml`, which also runs the spec benches at three corners |
+| `make kit-figures` | measures the kit's side of every spec bench at three corners and writes `benches/kit_figures.toml`, which the benches read |
 | `make spec-report` | writes doc/spec.rst from the spec check of the last `signoff run` |
 | `signoff sim signoff/monopitch.toml BENCH --corner tt_027C_1v80` | runs one spec bench (carry, fa, dlxtp, dlxtn or icg) at one corner and prints its figures |
 | `make icarus` | checks the Verilog views, the DBFA equations and the gate-level netlists on the DBFA truth table with Icarus Verilog |
@@ -39,7 +40,8 @@ first release that is not built yet.
 | schematics, lef, verilog | the committed CDL, LEF and Verilog views |
 | rtl | the DBFA equations and its 13-cell and 12-cell netlists of sky130_fd_sc_hd cells |
 | tb | Icarus bench with its runner, and the extraction of the DBFA truth table |
-| signoff | sign-off configuration, the locked limits and the open items |
+| signoff | sign-off configuration, the locked limits, the open items, and `kit.toml`, which only `signoff extract` reads, for the kit's cells with resistance |
+| benches | the committed kit figures of the spec benches |
 | benches/probes | ngspice probes of the reviews, the carry and leakage probes of dbfa_1, and the schematic probes of the latches and the clock gate against the kit's cells |
 | flow | OpenROAD track file |
 | tests | pytest tests, with own inputs in tests/cases, fixtures in tests/fixtures and fault patches in tests/faults |
