@@ -313,7 +313,7 @@ ss_125C_1v60. The plan's text carries the fixes below.
      - The probe latch read 1.89 and 1.86 of the kit's window, and 1.71 and 1.60 with two inverters in front of D.
      - D passes an input inverter and a clocked inverter, the loop inverter drives the feedback and the output inverter, and the latches are sized against the window and clock-to-Q rows at three corners before they are drawn.
      - The schematic probe ``make -C benches/probes -j6 latch_window latch_write``, ``logic`` on both drawn latches, and the window rows of the latch bench after extraction (dlxtp_1 and dlxtn_1 pages, sections Schematic probe and After extraction).
-     - dlxtp_window stays open at ss. The redrawn latches read 0.990, 1.016 and 1.000 (dlxtp_1) and 0.656, 0.755 and 0.765 (dlxtn_1) at tt, ss and ff in CI.
+     - Closed for the window rows. With the kit's latches extracted with resistance, the redrawn latches read 0.960, 0.980 and 0.953 (dlxtp_1) and 0.623, 0.726 and 0.707 (dlxtn_1) at tt, ss and ff (page Specification figures). Against the kit extracted with capacitance only, dlxtp_1 read 0.990, 1.016 and 1.000.
    * - C3
      - The CI budget had no margin.
      - major
@@ -353,30 +353,30 @@ area goal allows.
      - signoff extracts the kit's cells with capacitance only.
      - major
      - ``signoff extract`` and the cells that signoff gives a deck bench hold no resistor for sky130_fd_sc_hd__fa_1, dlxtp_1, dlxtn_1 or dlclkp_1, and no setting of the configuration changes that. Resistance made dlxtp_1's clock-to-Q 7 % slower than capacitance alone (467 against 436 ps at tt).
-     - The kit's capacitance extraction stands in, which favours the kit in every ratio.
-     - No test, because no setting asks signoff for the kit's resistance.
-     - Open (``release:check:kit_rc_extraction``, a 'tool:' row).
+     - The kit's capacitance extraction stood in, which favoured the kit in every ratio. The 'tool:' row did not hold (finding K1).
+     - See finding K1.
+     - Closed by K1. The row ``release:check:kit_rc_extraction`` is dropped.
    * - E2
      - fa_1's rising carry is slower than the kit's.
      - major
      - As first drawn, fa_stage read 1.316, 1.216 and 1.329 at tt, ss and ff.
-     - Resized within its 18 sites to 1.159, 1.065 and 1.179 (fa_1 page, section After extraction). The rest of the gap needs a new routing of the cell.
+     - Resized within its 18 sites to 1.159, 1.065 and 1.179 against the kit extracted with capacitance only (fa_1 page, section After extraction). The rest of the gap needs a new routing of the cell.
      - Spec row fa_stage in the fa bench.
-     - Open (``monopitch:spec:fa_stage``).
+     - Open (``monopitch:spec:fa_stage``). With the kit extracted with resistance the row reads 1.046, 0.992 and 1.046, missed at tt and ff.
    * - E3
      - icg_1's CLK-to-GCLK misses at one corner.
      - minor
      - As first drawn (15 sites), the ratio read 0.972, 0.906 and 1.033 at tt, ss and ff.
-     - A second CLK pfet finger in the NAND and one output nfet finger, in 16 sites, read 1.0045, 0.950 and 0.998 (icg_1 page, section After extraction).
+     - A second CLK pfet finger in the NAND and one output nfet finger, in 16 sites, read 1.0045, 0.950 and 0.998 against the kit extracted with capacitance only (icg_1 page, section After extraction).
      - Spec row icg_clock_to_gclk in the icg bench.
-     - Open (``monopitch:spec:icg_clock_to_gclk``) at tt.
+     - Closed. With dlclkp_1 extracted with resistance the row reads 0.919, 0.888 and 0.907 (page Specification figures).
    * - E4
      - The drawn latches are slower than the kit's after extraction.
      - major
      - As first drawn, dlxtp_1 read clock-to-Q 1.385, 1.352 and 1.355 and window 1.796, 1.813 and 1.689 at tt, ss and ff, and dlxtn_1 read 1.189 and 1.252 at tt. The schematic probes had none of the diffusion and wiring capacitance.
      - Two rounds. The kept latches have their clock devices at the rails and their data devices next to s, so s is one shared contact on each strip (dlxtp_1 and dlxtn_1 pages, section After extraction).
      - Spec rows dlxtp_clock_to_q, dlxtp_window, dlxtn_clock_to_q and dlxtn_window in the latch bench.
-     - dlxtn_1 closed. dlxtp_1 open (``monopitch:spec:dlxtp_clock_to_q``, ``monopitch:spec:dlxtp_window``).
+     - dlxtn_1 closed, and dlxtp_window closed. With the kit's latches extracted with resistance, dlxtp_1 reads clock-to-Q 1.059, 1.061 and 1.074 and window 0.960, 0.980 and 0.953 (page Specification figures). dlxtp_clock_to_q stays open (``monopitch:spec:dlxtp_clock_to_q``).
 
 Review of the third change
 --------------------------
