@@ -37,14 +37,14 @@ kit-figures: extract
 	$(PY) -m monopitch.study.kit
 
 unit: venv
-	$(PY) -m pytest -v -n $(JOBS) tests
+	$(PY) -m pytest -v -n $(JOBS) --dist worksteal tests
 
 signoff: extract
 	signoff run $(CONFIG)
 
 test: extract
 	$(MAKE) icarus
-	$(PY) -m pytest -v -n $(JOBS) --durations=10 tests
+	$(PY) -m pytest -v -n $(JOBS) --dist worksteal --durations=10 tests
 	signoff run $(CONFIG)
 
 # write doc/spec.rst from the spec check of the last full signoff run

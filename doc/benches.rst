@@ -81,9 +81,9 @@ This extracts the kit's cells through signoff/kit.toml and runs the kit's
 side of the carry, dlxtp, dlxtn and icg benches with one worker per core. It
 takes about 5 minutes on eight cores, most of it in the latch searches.
 
-Each entry of the fixture holds SHA-256 digests of its inputs, and a bench
-compares them at every corner before it prints a figure. A bench fails at a
-corner where any digest differs and names the input that changed:
+The fixture names its generator, and each entry holds SHA-256 digests of its
+inputs. A bench compares them at every corner before it prints a figure, and
+it fails at a corner where any digest differs, naming the input that changed:
 
 .. list-table::
    :header-rows: 1
@@ -94,23 +94,38 @@ corner where any digest differs and names the input that changed:
    * - netlist
      - each kit cell's netlist in build/extracted, byte for byte
    * - header
-     - the corner's model header that signoff hands the bench, with trailing
-       blanks and empty lines left out, and the content of every file that it
-       includes
+     - the lines of the corner's model header that signoff hands the bench,
+       with blanks folded and numbers read as numbers (``.temp 27`` and
+       ``.temp 27.0`` agree), and the content of every file that the header
+       reaches through nested ``.include`` and ``.lib`` lines, with the PDK
+       root named by a token so that the fixture holds on another machine
    * - deck
-     - the kit's decks without their include lines: every deck that does not
+     - the kit's decks without their include lines (every deck that does not
        depend on a search's outcome, the first deck of each search, and the
-       search's bounds and step count
+       search's bounds and step count), the .spiceinit lines that the runner
+       writes, and the ngspice version
 
-The measures themselves (the setup rule, the rail limits, the crossing
-thresholds) are Python code and no digest covers them. Run ``make
-kit-figures`` after changing them, because a unit test (see below) compares
-only the three digests with the checkout (tests/test_kit_figures.py), and the
-carry second method below compares the fixture's kit stage delays at tt with
-its own deck. ``make kit-figures`` refuses a
-deck that it did not run as its digest describes. Every reader of a kit
-netlist refuses one that holds no resistor, because a kit cell extracted
-through another configuration comes out with capacitance alone.
+No digest covers the measures themselves (the setup rule, the rail limits,
+the crossing thresholds), which are Python code, so run ``make kit-figures``
+after changing them. ``make kit-figures`` measures with the header that
+``monopitch.study.spice.header`` writes, which holds the same lines as
+signoff's (tests/test_study_spice.py). If signoff/monopitch.toml gains
+``spice.options``, corner ``params`` or ``spice.include``, signoff's header
+differs from it, and every bench then fails on the header digest until that
+function writes the same lines. ``make kit-figures`` starts each run in an
+empty folder and refuses a deck that it did not run as its digest describes.
+A unit test (tests/test_kit_figures.py) compares the fixture's digests with
+the checkout, and the carry second method below compares its kit stage
+delays at tt with a deck of its own. Every reader of a kit netlist refuses
+one that holds no resistor, because a kit cell extracted through another
+configuration comes out with capacitance alone.
+
+Before the kit's side left the benches, the own and kit cells shared their
+transients, and ngspice's time step follows every node of a run. Between the
+CI run at commit 006530a and a ``signoff run`` at commit f1b5657, 18 of the
+180 own figures moved: delays by at most 0.05 ps, leakage by less than
+0.01 %, and one search by one step where its bisection then took the other
+side (dlxtn_1's setup of a falling D at ff, from 94.375 to 94.5 ps).
 
 Second methods
 --------------

@@ -431,4 +431,103 @@ extracted netlists and timed spec decks taken from a CI run.
      - A kit cell missing from the file (sky130_fd_sc_hd__buf_2) came out with 0 resistors and no warning, and both configurations write to build/extracted.
      - Every kit cell is extracted through kit.toml alone, every reader refuses a kit netlist with no resistor, and the comparison extracts exactly the reference netlist's kit cells.
      - tests/test_study_spice.py::test_kit_netlist_refuses_capacitance_only, which feeds a netlist without resistors to the kit-netlist reader. ``make extract`` extracts every kit cell through signoff/kit.toml alone.
+     - Closed for the spec benches and the probes. The comparison's own extraction waits for it (``release:study:compare``).
+
+Kit cells with resistance
+-------------------------
+
+The 'tool:' row that kept the kit's cells at capacitance only did not hold,
+so the kit's cells are now extracted with resistance through signoff/kit.toml
+and every spec row was measured again. The kit's side of the benches moved
+into a committed fixture (benches/kit_figures.toml) to save CI time. One
+reviewer who had no part in the change then read the requirements and the
+new code and showed faults K3 to K11 with failing cases, each mended here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 22 22 16 16
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - K1
+     - The 'tool:' row for the kit's resistance did not hold.
+     - major
+     - A second configuration whose ``[library]`` lists the kit cells with the kit's GDS and CDL and ``parasitics = "rc"`` makes ``signoff extract`` write sky130_fd_sc_hd__fa_1 with 183 resistors. Two kit fa_1 carry stages at tt then read 430 / 824 ps (rise / fall) against 388 / 757 ps with capacitance alone.
+     - signoff/kit.toml, which only ``signoff extract`` reads. ``make extract`` extracts every kit cell through it, every reader of a kit netlist refuses one without a resistor, the row ``release:check:kit_rc_extraction`` is dropped, and every spec row was measured again.
+     - ``grep -c '^R' build/extracted/sky130_fd_sc_hd__fa_1.spice`` (183 after ``make``), tests/test_study_spice.py::test_kit_netlist_refuses_capacitance_only, and the spec check of CI (page Specification figures).
+     - Closed. dlxtp_window and icg_clock_to_gclk now meet their limits, and the other misses keep their new values in signoff/pending.
+   * - K2
+     - CI left no room for the Liberty, the arcs, the block and the race.
+     - major
+     - CI_TIME_BEFORE
+     - The kit's side of every spec bench comes from ``make kit-figures``, which writes benches/kit_figures.toml with digests of its inputs, and the unit tests run over the cores with pytest-xdist.
+     - The step times and spec bench times that .ci/run prints. CI_TIME_AFTER
+     - Open until the characteriser runs in CI (``release:view:liberty``), where the plan's next steps (searches at a stated resolution, the ff Liberty out of CI) apply.
+   * - K3
+     - A model file reached through a nested include was in no digest.
+     - blocker
+     - The kit's latches and dlclkp_1 use sky130_fd_pr__special_nfet_01v8, whose model only corners/tt.spice includes. With its vth0 shifted by 50 mV in a copy of the PDK, the header digest stayed the same and dlxtp_1's falling clock-to-Q moved from 324.7 to 330.3 ps.
+     - The header digest follows ``.include`` and ``.lib`` lines through every model file that the header reaches.
+     - tests/test_kit_figures.py::test_a_nested_include_counts
+     - Closed.
+   * - K4
+     - The header digest held the PDK's absolute path.
+     - major
+     - The same model files under a PDK_ROOT of another name failed every bench on the header digest.
+     - The PDK root is named by a token in the digest.
+     - tests/test_kit_figures.py::test_same_models_under_another_root
+     - Closed.
+   * - K5
+     - A header that signoff writes in another form could never match again.
+     - major
+     - ``.temp 27.0`` in place of ``.temp 27`` failed every bench, and ``make kit-figures``, which writes its own header, could not mend it.
+     - The header digest folds blanks and reads numbers as numbers. A header that differs in content (``spice.options``, corner ``params``, ``spice.include``) still fails every bench until ``monopitch.study.spice.header`` writes the same lines (Spec benches, section Kit figures).
+     - tests/test_kit_figures.py::test_numbers_are_read_as_numbers and test_own_header_and_signoff_header_agree, and tests/test_study_spice.py::test_header_holds_the_library_section.
+     - Closed for the form of the header. A change of content fails loudly, which is intended.
+   * - K6
+     - A netlist without resistors passed if it held an empty line.
+     - major
+     - The capacitance-only case with a trailing empty line was taken, because the first character of an empty line is found in any string.
+     - A line must start with R or r.
+     - tests/test_study_spice.py::test_kit_netlist_refuses_capacitance_only
+     - Closed.
+   * - K7
+     - The .spiceinit check only looked for the hsa line.
+     - minor
+     - ``set ngbehavior=hsa`` followed by ``set ngbehavior=ps`` or ``unset ngbehavior`` passed, and the kit's leakage moved in the fifth digit.
+     - The last setting counts, as in ngspice.
+     - tests/test_study_spice.py::test_run_refuses_folder_without_hsa and test_hsa_set_last_is_taken
+     - Closed.
+   * - K8
+     - The runner's .spiceinit lines and the ngspice version were in no digest.
+     - minor
+     - Changing the runner's start-up lines left every digest the same.
+     - Both are part of the deck digest.
+     - tests/test_kit_figures.py::test_start_up_lines_and_version_count
+     - Closed.
+   * - K9
+     - The deck check of ``make kit-figures`` accepted decks of an earlier run.
+     - minor
+     - A kit run that wrote no deck passed, because its folder still held the last run's decks.
+     - Each run starts in an empty folder.
+     - tests/test_kit_figures.py::test_decks_of_an_earlier_run_do_not_count
+     - Closed.
+   * - K10
+     - Own figures moved when the kit left the transients.
+     - minor
+     - 18 of 180 own figures differ between the CI run at 006530a and a sign-off run at f1b5657, delays by at most 0.05 ps and one dlxtn_1 search by one step.
+     - None, because ngspice's time step follows every node of a run. The shift is stated in Spec benches, section Kit figures.
+     - The spec check of CI.
+     - Closed.
+   * - K11
+     - The fixture named its generator only in a comment.
+     - minor
+     - A fixture without its comment lines was read.
+     - The fixture holds a ``generator`` key, which the reader requires.
+     - tests/test_kit_figures.py::test_a_garbled_fixture_fails
      - Closed.

@@ -106,9 +106,57 @@ def test_own_header_and_signoff_header_agree(tmp_path, corner):
     assert kit.header_digest(ours) == kit.header_digest(theirs)
 
 
+def test_a_nested_include_counts(folder):
+    (folder / "models").mkdir()
+    (folder / "models" / "inner.spice").write_text("* inner model\n.param vth=0.5\n")
+    (folder / "models.spice").write_text('* model parameters\n.include "models/inner.spice"\n.lib models/inner.spice tt\n')
+    before = kit.header_digest(folder / "header.spice")
+    (folder / "models" / "inner.spice").write_text("* inner model\n.param vth=0.55\n")
+    report("a model file two includes down changes the header digest")
+    assert kit.header_digest(folder / "header.spice") != before
+
+
+def test_a_section_line_names_no_file(folder):
+    (folder / "models.spice").write_text("* model parameters\n.lib tt\n.param one=1\n.endl\n")
+    kit.header_digest(folder / "header.spice")
+
+
+def test_numbers_are_read_as_numbers(folder):
+    before = kit.header_digest(folder / "header.spice")
+    text = (folder / "header.spice").read_text()
+    (folder / "header.spice").write_text(text.replace(".temp 27", ".temp 27.0"))
+    assert kit.header_digest(folder / "header.spice") == before
+    (folder / "header.spice").write_text(text.replace(".temp 27", ".temp 27.5"))
+    assert kit.header_digest(folder / "header.spice") != before
+    report("27 and 27.0 agree, 27.5 does not")
+
+
+def test_same_models_under_another_root(tmp_path, monkeypatch):
+    digests = []
+    for root in ("one", "two"):
+        (tmp_path / root / "models").mkdir(parents=True)
+        (tmp_path / root / "models" / "fet.spice").write_text("* fet\n.param vth=0.5\n")
+        (tmp_path / f"{root}.spice").write_text(f"* tt\n.include {tmp_path / root / 'models' / 'fet.spice'}\n")
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
+        digests.append(kit.header_digest(tmp_path / f"{root}.spice"))
+    report("the same model files under two PDK roots give one digest")
+    assert digests[0] == digests[1]
+
+
+def test_start_up_lines_and_version_count(monkeypatch):
+    decks = carry.kit_decks("carry", 1.8)
+    before = kit.deck_digest(decks, "ngspice-45")
+    assert kit.deck_digest(decks, "ngspice-44") != before
+    monkeypatch.setattr(kit, "INIT", ("set ngbehavior=hsa", "set num_threads=1"))
+    assert kit.deck_digest(decks, "ngspice-45") != before
+    monkeypatch.undo()
+    assert kit.deck_digest(decks) == kit.deck_digest(decks, kit.simulator())
+    report(f"this machine's simulator is {kit.simulator()}")
+
+
 def test_a_missing_included_file_fails(folder):
     (folder / "models.spice").unlink()
-    with pytest.raises(kit.KitFigureError, match="no included file"):
+    with pytest.raises(kit.KitFigureError, match="no included model file"):
         kit.header_digest(folder / "header.spice")
 
 
@@ -124,17 +172,22 @@ def test_an_unknown_bench_fails(folder):
         kit.inputs("nokit", setting_in(folder))
 
 
+NAMED = 'generator = "monopitch.study.kit"\n'
 GARBLED = {
-    "not TOML": "[carry.tt_027C_1v80\nheader = ",
-    "no deck": '[carry.tt_027C_1v80]\nheader = "a"\n[carry.tt_027C_1v80.netlists]\n'
+    "no generator": '[carry.tt_027C_1v80]\nheader = "a"\ndeck = "b"\n[carry.tt_027C_1v80.netlists]\n'
+                    '[carry.tt_027C_1v80.figures]\nx = 1.0\n',
+    "another generator": 'generator = "nokit"\n[carry.tt_027C_1v80]\nheader = "a"\ndeck = "b"\n'
+                         '[carry.tt_027C_1v80.netlists]\n[carry.tt_027C_1v80.figures]\nx = 1.0\n',
+    "not TOML": NAMED + "[carry.tt_027C_1v80\nheader = ",
+    "no deck": NAMED + '[carry.tt_027C_1v80]\nheader = "a"\n[carry.tt_027C_1v80.netlists]\n'
                '[carry.tt_027C_1v80.figures]\nx = 1.0\n',
-    "no figure": '[carry.tt_027C_1v80]\nheader = "a"\ndeck = "b"\n[carry.tt_027C_1v80.netlists]\n'
+    "no figure": NAMED + '[carry.tt_027C_1v80]\nheader = "a"\ndeck = "b"\n[carry.tt_027C_1v80.netlists]\n'
                  '[carry.tt_027C_1v80.figures]\n',
-    "a word for a figure": '[carry.tt_027C_1v80]\nheader = "a"\ndeck = "b"\n[carry.tt_027C_1v80.netlists]\n'
+    "a word for a figure": NAMED + '[carry.tt_027C_1v80]\nheader = "a"\ndeck = "b"\n[carry.tt_027C_1v80.netlists]\n'
                            '[carry.tt_027C_1v80.figures]\nx = "fast"\n',
-    "nan for a figure": '[carry.tt_027C_1v80]\nheader = "a"\ndeck = "b"\n[carry.tt_027C_1v80.netlists]\n'
+    "nan for a figure": NAMED + '[carry.tt_027C_1v80]\nheader = "a"\ndeck = "b"\n[carry.tt_027C_1v80.netlists]\n'
                         '[carry.tt_027C_1v80.figures]\nx = nan\n',
-    "a bench that is no table": 'carry = 1\n',
+    "a bench that is no table": NAMED + 'carry = 1\n',
 }
 
 
@@ -145,6 +198,13 @@ def test_a_garbled_fixture_fails(tmp_path, case):
     with pytest.raises(kit.KitFigureError) as error:
         kit.read(path)
     report(f"{case}: {error.value}")
+
+
+def test_a_well_formed_fixture_is_read(tmp_path):
+    path = tmp_path / "kit_figures.toml"
+    path.write_text(NAMED + '[carry.tt_027C_1v80]\nheader = "a"\ndeck = "b"\n[carry.tt_027C_1v80.netlists]\n'
+                            '[carry.tt_027C_1v80.figures]\nx = 1.5\n')
+    assert kit.read(path)["carry", TT]["figures"] == {"x": 1.5}
 
 
 def test_a_missing_fixture_fails(tmp_path):
@@ -198,3 +258,29 @@ def test_committed_fixture_matches_the_build(tmp_path):
                 missing.append(f"{bench} at {corner}: {key}")
     report(f"{len(entries)} entries read, {len(missing)} stale")
     assert not missing, f"stale kit figures, run make kit-figures: {missing}"
+
+
+class Idle:
+    """A bench module whose kit run writes no deck."""
+
+    @staticmethod
+    def kit_cells(bench):
+        return [CELL]
+
+    @staticmethod
+    def kit_decks(bench, vdd):
+        return ["chain_kit\nvcin cin 0 0\n.end\n"]
+
+    @staticmethod
+    def measure_kit(bench, setting):
+        return {"kit_stage3_rise_ps": 215.0}
+
+
+def test_decks_of_an_earlier_run_do_not_count(tmp_path, monkeypatch):
+    folder = tmp_path / "carry" / TT
+    folder.mkdir(parents=True)
+    (folder / "chain_kit.sp").write_text(".include /somewhere/header.spice\nchain_kit\nvcin cin 0 0\n.end\n")
+    monkeypatch.setattr(kit, "module_of", lambda bench: Idle)
+    with pytest.raises(kit.KitFigureError, match="was not run as written"):
+        kit.measure("carry", TT, folder)
+    report("a kit run that writes no deck fails, though the folder held that deck from an earlier run")

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from monopitch.study.spice import (CORNERS, Ngspice, SimulationError, Setting, header, kit_netlist, local_setting,
-                                   ramps, read_table)
+from monopitch.study.spice import (CORNERS, Ngspice, SimulationError, Setting, check_init, header, kit_netlist,
+                                   local_setting, ramps, read_table)
 
 CASES = Path(__file__).resolve().parent / "cases" / "study"
 
@@ -46,6 +46,10 @@ def test_kit_netlist_refuses_capacitance_only(tmp_path):
     with pytest.raises(SimulationError, match="no resistor"):
         kit_netlist(cell, tmp_path)
     print("a netlist with capacitors and no resistor is refused")
+    (tmp_path / f"{cell}.spice").write_text((CASES / "capacitance_only.spice").read_text() + "\n\n")
+    with pytest.raises(SimulationError, match="no resistor"):
+        kit_netlist(cell, tmp_path)
+    print("so is the same netlist with empty lines")
     (tmp_path / f"{cell}.spice").write_text((CASES / "with_resistor.spice").read_text())
     assert kit_netlist(cell, tmp_path) == tmp_path / f"{cell}.spice"
     print("the same netlist with one resistor is taken")
@@ -53,7 +57,9 @@ def test_kit_netlist_refuses_capacitance_only(tmp_path):
 
 @pytest.mark.parametrize("init", ["set ng_nomodcheck\nset num_threads=1\n",
                                   "* set ngbehavior=hsa\nset num_threads=1\n",
-                                  "set ngbehavior=hs\n", None])
+                                  "set ngbehavior=hs\n",
+                                  "set ngbehavior=hsa\nset ngbehavior=ps\n",
+                                  "set ngbehavior=hsa\nunset ngbehavior\n", None])
 def test_run_refuses_folder_without_hsa(tmp_path, init):
     netlist = tmp_path / "empty.spice"
     netlist.write_text("* no cells\n")
@@ -126,3 +132,11 @@ def test_header_needs_the_kit_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SimulationError, match="PDK_ROOT"):
         header("tt_027C_1v80")
+
+
+@pytest.mark.parametrize("init", ["set ngbehavior=hsa\n", "set ngbehavior = hsa\n",
+                                  "set ngbehavior=ps\nset ngbehavior=hsa\nset num_threads=1\n"])
+def test_hsa_set_last_is_taken(tmp_path, init):
+    (tmp_path / ".spiceinit").write_text(init)
+    check_init(tmp_path)
+    print(f".spiceinit {init!r} leaves hsa set")

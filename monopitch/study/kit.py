@@ -4,13 +4,16 @@ import argparse
 import hashlib
 import math
 import os
+import re
+import shutil
+import subprocess
 import sys
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .spice import CORNERS, ROOT, SimulationError, kit_netlist, local_setting
+from .spice import CORNERS, INIT, ROOT, SimulationError, kit_netlist, local_setting
 from .waves import MeasureError
 
 FIXTURE = ROOT / "benches" / "kit_figures.toml"
@@ -36,30 +39,93 @@ def netlist_digest(path):
     return digest_bytes(Path(path).read_bytes())
 
 
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(\s+\S+)?", re.IGNORECASE)
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def kit_root():
+    """The PDK root as written in headers, which digests name by a token so that a fixture moves between machines."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitFigureError("PDK_ROOT is unset, so no model file can be found")
+    return str(Path(root))
+
+
+def portable(text):
+    return text.replace(kit_root(), "$PDK_ROOT")
+
+
+def header_line(line):
+    """A header line with words split on blanks and '=', and numbers read as numbers, so 27 and 27.0 agree."""
+    words = []
+    for word in re.split(r"(\s+|=)", line.strip()):
+        if not word.strip():
+            continue
+        words.append(repr(float(word)) if NUMBER.match(word) else word)
+    return " ".join(words)
+
+
+def included(path, line):
+    """The file that a line of a model file includes, or None."""
+    match = INCLUDE.match(line)
+    if not match:
+        return None
+    # a .lib line with one word starts a section and names no file
+    if match.group(1).lower() == "lib" and not match.group(3):
+        return None
+    target = Path(match.group(2).strip("\"'"))
+    return target if target.is_absolute() else path.parent / target
+
+
+def model_files(path, found):
+    """Every file that a model file reaches through its includes, each once, in the order reached."""
+    path = Path(os.path.normpath(path))
+    if path in found:
+        return
+    if not path.is_file():
+        raise KitFigureError(f"no included model file {path}")
+    found[path] = digest_bytes(path.read_bytes())
+    for line in path.read_text(errors="replace").splitlines():
+        target = included(path, line)
+        if target is not None:
+            model_files(target, found)
+
+
 def header_digest(path):
-    """Digest of a corner's model header: its lines, and the content of each file that it includes."""
+    """Digest of a corner's model header: its lines with numbers read as numbers, and the content of every
+    file that it reaches through nested includes, named from the PDK root."""
     path = Path(path)
     if not path.is_file():
         raise KitFigureError(f"no model header {path}")
-    text = canonical(path.read_text())
-    parts = [text]
-    for line in text.splitlines():
-        words = line.split()
-        if words[0].lower() == ".include":
-            if len(words) != 2:
-                raise KitFigureError(f"{path}: cannot read the line {line}")
-            included = Path(words[1].strip("\"'"))
-            if not included.is_file():
-                raise KitFigureError(f"{path}: no included file {included}")
-            parts.append(f"{included} {digest_bytes(included.read_bytes())}\n")
-    return digest_bytes("".join(parts).encode())
+    lines = [header_line(portable(line)) for line in canonical(path.read_text()).splitlines()]
+    found = {}
+    for line in canonical(path.read_text()).splitlines():
+        target = included(path, line)
+        if target is not None:
+            model_files(target, found)
+    files = [f"{portable(str(name))} {digest}" for name, digest in found.items()]
+    return digest_bytes("\n".join([*lines, *files, ""]).encode())
 
 
-def deck_digest(decks):
-    """Digest of a bench's kit decks, in their order."""
+def simulator():
+    """The first line of ngspice's version report."""
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise KitFigureError(f"cannot ask ngspice for its version: {error}") from None
+    lines = [line.strip("* ") for line in result.stdout.splitlines() if "ngspice-" in line]
+    if result.returncode != 0 or not lines:
+        raise KitFigureError("ngspice -v names no version")
+    return lines[0]
+
+
+def deck_digest(decks, version=None):
+    """Digest of a bench's kit decks in their order, with the start-up lines and the ngspice version that run them."""
     if not decks:
         raise KitFigureError("no kit deck to digest")
-    return digest_bytes("".join(canonical(text) for text in decks).encode())
+    version = simulator() if version is None else version
+    parts = [canonical("\n".join(INIT)), f"{version}\n", *(canonical(text) for text in decks)]
+    return digest_bytes("".join(parts).encode())
 
 
 def without_includes(text):
@@ -85,7 +151,8 @@ def render(entries):
     """The fixture's text from entries keyed by (bench, corner)."""
     out = [f"# Generated by {GENERATOR} (make kit-figures); do not edit.",
            "# Figures of the kit's cells in the spec benches at each corner, with the digests of the kit's",
-           "# netlists, the corner's model header and the kit's decks that made them.", ""]
+           "# netlists, the corner's model header and the kit's decks that made them.",
+           f"generator = {quoted(GENERATOR)}", ""]
     for (bench, corner), entry in sorted(entries.items()):
         out += [f"[{bench}.{corner}]", f"header = {quoted(entry['header'])}", f"deck = {quoted(entry['deck'])}"]
         out.append(f"[{bench}.{corner}.netlists]")
@@ -108,6 +175,8 @@ def read(path=FIXTURE):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise KitFigureError(f"{path} is garbled: {error}") from None
+    if data.pop("generator", None) != GENERATOR:
+        raise KitFigureError(f"{path} does not name its generator {GENERATOR}")
     entries = {}
     for bench, corners in data.items():
         if not isinstance(corners, dict):
@@ -166,6 +235,8 @@ def measure(bench, corner, folder):
     """Kit figures and input digests of one bench at one corner, in a folder of its own."""
     module = module_of(bench)
     cells = module.kit_cells(bench)
+    # Start from an empty folder, because the deck check must not find decks of an earlier run.
+    shutil.rmtree(folder, ignore_errors=True)
     setting = local_setting(corner, folder, kit_netlist(cells[0]))
     begun = time.monotonic()
     values = module.measure_kit(bench, setting)
@@ -176,7 +247,7 @@ def measure(bench, corner, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the kit's figures of the spec benches.")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="workers, one ngspice each")
     parser.add_argument("--out", default=str(FIXTURE))
     parser.add_argument("--runs", default=str(RUNS))
     args = parser.parse_args(argv)

@@ -113,7 +113,7 @@ def kit_netlist(cell, folder=None):
         raise SimulationError(f"no extracted netlist {path}: run make first")
     # Refuse a netlist without resistors, because a kit cell that signoff/kit.toml
     # does not list is extracted with capacitance alone and without a warning.
-    if not any(line[:1] in "Rr" for line in path.read_text().splitlines()):
+    if not any(line[:1] in ("R", "r") for line in path.read_text().splitlines()):
         raise SimulationError(f"{path} holds no resistor: extract {cell} through signoff/kit.toml")
     return path
 
@@ -173,12 +173,20 @@ def deck_text(name, circuit, analysis, probes, gmin, includes=()):
 
 
 def check_init(folder):
-    """Refuse a run folder whose .spiceinit does not set HSPICE compatibility, which the kit's models need."""
+    """Refuse a run folder whose .spiceinit does not leave HSPICE compatibility set, which the kit's models need."""
     path = Path(folder) / ".spiceinit"
     if not path.is_file():
         raise SimulationError(f"no {path}")
-    if "set ngbehavior=hsa" not in (line.strip() for line in path.read_text().splitlines()):
-        raise SimulationError(f"{path} does not set ngbehavior=hsa, so the kit's models would read other leakage")
+    # take the last setting, as ngspice does
+    behaviour = None
+    for line in path.read_text().splitlines():
+        words = line.replace("=", " = ").split()
+        if words[:2] == ["set", "ngbehavior"]:
+            behaviour = words[3] if len(words) == 4 and words[2] == "=" else ""
+        elif words[:2] == ["unset", "ngbehavior"]:
+            behaviour = None
+    if behaviour != "hsa":
+        raise SimulationError(f"{path} does not leave ngbehavior=hsa set, so the kit's models would read other leakage")
 
 
 class Ngspice:
