@@ -464,9 +464,9 @@ new code and showed faults K3 to K11 with failing cases, each mended here.
    * - K2
      - CI left no room for the Liberty, the arcs, the block and the race.
      - major
-     - CI_TIME_BEFORE
+     - CI on a clean clone of 324bb32, two cores of an idle 2.0 GHz machine, took 2,151 s. The unit tests took 375 s in one process, the spec check 1,234 s beside logic's 1,072 s, and faults 490 s after both. The spec benches spent about 1,650 CPU-s, half of it on the kit's cells.
      - The kit's side of every spec bench comes from ``make kit-figures``, which writes benches/kit_figures.toml with digests of its inputs, and the unit tests run over the cores with pytest-xdist.
-     - The step times and spec bench times that .ci/run prints. CI_TIME_AFTER
+     - The step times and spec bench times that .ci/run prints. Two clean clones ran side by side on two cores each of one 8-core machine, 324bb32 and fb5782f. The spec benches took 2,069 and 1,238 CPU-s, the spec check 1,438 and 1,050 s, logic 1,337 and 853 s, and CI 2,472 and 2,109 s. With the unit tests over two workers, CI at 9f731c6 took 1,744 s beside other runs, its unit tests 202 s.
      - Open until the characteriser runs in CI (``release:view:liberty``), where the plan's next steps (searches at a stated resolution, the ff Liberty out of CI) apply.
    * - K3
      - A model file reached through a nested include was in no digest.

@@ -499,3 +499,15 @@ def test_leakage_against_the_off_devices(tmp_path, state):
                f"{total:.3f} pA; supply of the flat deck {supply:.3f} pA")
         assert total > 0
         assert abs(bench - total) / total < 0.02
+
+
+def test_kit_stages_from_the_fixture():
+    values = {"kit_stage3_rise_ps": 215.0, "kit_stage3_fall_ps": 412.0}
+    stages = carry.kit_stages(values, "kit_stage3")
+    assert stages == {"rise": pytest.approx(215e-12), "fall": pytest.approx(412e-12)}
+    with pytest.raises(MeasureError, match="kit_two_stages_rise_ps"):
+        carry.kit_stages(values, "kit_two_stages")
+    del values["kit_stage3_fall_ps"]
+    with pytest.raises(MeasureError, match="kit_stage3_fall_ps"):
+        carry.kit_stages(values, "kit_stage3")
+    report("kit stage delays come back in seconds, and a missing edge fails")

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from monopitch.study import icg
-from monopitch.study.spice import Ngspice, SimulationError, local_setting, read_table
+from monopitch.study.spice import Ngspice, Setting, SimulationError, local_setting, read_table
 from monopitch.study.waves import MeasureError, Wave
 
 VDD = 1.8
@@ -308,3 +308,11 @@ def test_hold_against_a_sweep_at_a_fixed_step(tmp_path):
     report(f"swept hold {offsets[first] * 1e12:.3f} ps")
     assert first > 0, "the sweep must start on a failing offset"
     assert abs(offsets[first] - found) <= step + icg.resolution(icg.HOLD_BOUND, -icg.HOLD_BOUND, icg.HOLD_STEPS)
+
+
+def test_missing_kit_figures_fail_before_any_run(tmp_path):
+    setting = Setting("tt_027C_1v80", VDD, 27, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    kit = {name: 100.0 for name in icg.KIT_FIGURES if name != "kit_hold_gate_fall_ps"}
+    with pytest.raises(MeasureError, match="kit_hold_gate_fall_ps"):
+        icg.run(setting, None, kit)
+    report("kit figures without the falling GATE hold fail before ngspice starts")

@@ -106,3 +106,50 @@ def test_storage_under_a_heavy_load():
     assert bench.stored_new(run(0.0, 0.91), "kit", "rise", VDD)
     with pytest.raises(KeyError):
         bench.stored_new({}, "own", "rise", VDD)
+
+
+class Recorder:
+    def __init__(self):
+        self.values = {}
+
+    def add(self, name, value):
+        self.values[name] = value
+        return value
+
+
+def side(prefix, clock_to_q, window, stored=1.0):
+    """Figures of one side in ps: clock-to-Q and window per edge (rise, fall)."""
+    values = {}
+    for index, edge in enumerate(bench.EDGES):
+        values[f"{prefix}_clock_to_q_q_{edge}_ps"] = clock_to_q[index]
+        values[f"{prefix}_d_to_q_d_{edge}_ps"] = 300.0
+        values[f"{prefix}_setup_d_{edge}_ps"] = window[index] + 10.0
+        values[f"{prefix}_hold_d_{edge}_ps"] = -10.0
+        values[f"{prefix}_window_d_{edge}_ps"] = window[index]
+        values[f"{prefix}_stored_max_load_d_{edge}"] = stored
+    return values
+
+
+@pytest.mark.parametrize("own, kit, clock_to_q, window", [
+    (((380.0, 250.0), (12.0, 9.0)), ((350.0, 320.0), (12.5, 11.0)), 380.0 / 350.0, 12.0 / 12.5),
+    (((250.0, 380.0), (9.0, 12.0)), ((320.0, 350.0), (11.0, 12.5)), 380.0 / 350.0, 12.0 / 12.5),
+    (((380.0, 250.0), (12.0, 9.0)), ((320.0, 350.0), (11.0, 12.5)), 380.0 / 350.0, 12.0 / 12.5),
+])
+def test_ratios_against_the_fixture_take_each_sides_worse_edge(monkeypatch, own, kit, clock_to_q, window):
+    monkeypatch.setattr(bench.Bench, "side_figures", lambda self: side("own", *own))
+    recorder = Recorder()
+    figures = bench.Bench("dlxtp_1", None, VDD, recorder).measure(side("kit", *kit))
+    print(f"own {own} against kit {kit}: {figures}")
+    assert figures["clock_to_q"] == pytest.approx(clock_to_q)
+    assert figures["window"] == pytest.approx(window)
+    assert recorder.values["kit_window_d_fall_ps"] == kit[1][1]
+
+
+def test_a_kit_figure_missing_from_the_fixture_fails(monkeypatch):
+    monkeypatch.setattr(bench.Bench, "side_figures", lambda self: side("own", (380.0, 250.0), (12.0, 9.0)))
+    kit = side("kit", (350.0, 320.0), (12.5, 11.0))
+    del kit["kit_hold_d_rise_ps"]
+    with pytest.raises(bench.MeasureError, match="kit_hold_d_rise_ps"):
+        bench.Bench("dlxtp_1", None, VDD, Recorder()).measure(kit)
+    with pytest.raises(SimulationError):
+        bench.Bench("dlxtp_1", None, VDD, Recorder(), side="kit").measure(kit)

@@ -252,14 +252,17 @@ class Bench:
 
     def measure(self, kit):
         """The own side's figures against the kit's, and the row figures."""
+        if self.side != "own":
+            raise SimulationError("only the own side is measured against the kit's figures")
         report = self.report
         report.add("supply_v", self.vdd)
         report.add("resolution_ps", resolution(BOUND, -BOUND, STEPS) * 1e12)
         values = self.side_figures()
-        missing = [name.replace("own_", "kit_", 1) for name in values if name.replace("own_", "kit_", 1) not in kit]
+        kit_names = ["kit_" + name.removeprefix("own_") for name in values]
+        missing = [name for name in kit_names if name not in kit]
         if missing:
             raise MeasureError(f"the kit figures hold no {', '.join(missing)}")
-        values.update({name.replace("own_", "kit_", 1): kit[name.replace("own_", "kit_", 1)] for name in list(values)})
+        values.update({name: kit[name] for name in kit_names})
         for name, value in values.items():
             report.add(name, value)
 

@@ -195,7 +195,7 @@ class Ngspice:
     def __init__(self, setting, netlists, step=STEP, gmin=GMIN):
         self.setting = setting
         self.gmin = gmin
-        self.netlists = [Path(path) for path in netlists]
+        self.netlists = [Path(path).resolve() for path in netlists]
         self.step = step
         self.runs = 0
         self.write_init()
