@@ -327,11 +327,15 @@ def second_deck(folder, chain):
 
 @pytest.mark.parametrize("chain", ["dbfa_1", "fa_1", "kit"])
 def test_stage_delays_against_a_second_deck(tmp_path, chain):
-    report(f"{chain}: the bench's chain at tt")
+    # The benches take the kit's stage delays from the committed fixture, which kit_delays wrote.
     if chain == "kit":
+        report(f"kit: the stage delays of {kit.FIXTURE.name} at tt")
         setting = local_setting("tt_027C_1v80", tmp_path / "bench", kit_netlist(carry.KIT))
-        measured = carry.kit_delays(Ngspice(setting, [setting.netlist], step=carry.STEP), VDD)
+        committed = kit.figures("carry", setting)
+        measured = {key: carry.kit_stages(committed, name)
+                    for key, name in (("kit_two", "kit_two_stages"), ("kit3", "kit_stage3"), ("kit4", "kit_stage4"))}
     else:
+        report(f"{chain}: the bench's chain at tt")
         setting = tt_setting(tmp_path / "bench", chain)
         measured = {"own": carry.own_delays(Ngspice(setting, [setting.netlist], step=carry.STEP), chain, VDD)}
 
@@ -347,16 +351,6 @@ def test_stage_delays_against_a_second_deck(tmp_path, chain):
     missing = [f"{key}_{edge}" for key in keys for edge in ("rise", "fall") if f"{key}_{edge}" not in second]
     if missing:
         pytest.fail(f"the second deck measured no {missing}")
-
-    # the committed kit figures of the same stages
-    if chain == "kit":
-        committed = kit.figures("carry", setting)
-        for key, name in (("kit_two", "kit_two_stages"), ("kit3", "kit_stage3"), ("kit4", "kit_stage4")):
-            for edge in ("rise", "fall"):
-                alone = second[f"{key}_{edge}"]
-                fixture = committed[f"{name}_{edge}_ps"] * 1e-12
-                report(f"{key} {edge}: {kit.FIXTURE.name} {1e12 * fixture:.2f} ps, second deck {1e12 * alone:.2f} ps")
-                assert abs(fixture - alone) / alone <= 0.02, f"{name}_{edge} of the fixture differs by more than 2 %"
 
     # compare each edge
     misses = []

@@ -296,7 +296,8 @@ def test_hold_against_a_sweep_at_a_fixed_step(tmp_path):
     report(f"bisected hold of a falling GATE {found * 1e12:.3f} ps")
 
     step = 1e-12
-    offsets = [found + step * k for k in range(-6, 7)]
+    # Sweep three steps either side, since a bisection off by more leaves the sweep all passing or all failing.
+    offsets = [found + step * k for k in range(-3, 4)]
     rows = [("own", f"sweep{index:02d}", "fall", icg.HOLD_LEAD + offset) for index, offset in enumerate(offsets)]
     waves = clock.transient("sweep", rows, icg.HOLD_LEAD)
     rise, fall, _ = icg.clock_edges(waves["v(clk)"], VDD)

@@ -79,7 +79,8 @@ def test_search_against_a_sweep_at_a_fixed_step(tmp_path, kind, edge):
     # Setup counts before the closing edge and hold after it, so both pass on the side of larger offsets.
     step = 0.5e-12
     sign = -1 if kind == "setup" else 1
-    offsets = [found + step * k for k in range(-6, 7)]
+    # Sweep three steps either side, since a bisection off by more leaves the sweep all passing or all failing.
+    offsets = [found + step * k for k in range(-3, 4)]
     trials = {f"sweep{index:02d}": (own, edge, bench.CLOSE + sign * offset) for index, offset in enumerate(offsets)}
     waves = latch.run(trials)
     verdicts = [latch.passes(waves, name, own, edge, kind, reference) for name in trials]
