@@ -142,8 +142,8 @@ apart from the bench. These tests run in ``make test``.
      - Test
    * - carry and fa stage delays
      - a deck written apart, with ``.meas`` and other source timing, both
-       edges within 2 %, for the bench's own and kit chains and for the kit
-       stages in benches/kit_figures.toml
+       edges within 2 %, for the bench's own chains and for the kit stages
+       in benches/kit_figures.toml
      - tests/test_carry.py
    * - leakage
      - the sum of the currents of the devices that have terminals on both
