@@ -65,10 +65,14 @@ def chain(cell, prefix, stages):
     return lines
 
 
+def chain_shape(cell):
+    """Stage count and carry prefix of a chain: the own cell's carries o1 to o3, or the kit's k1 to k6."""
+    return (KIT_STAGES, "k") if cell == KIT else (OWN_STAGES, "o")
+
+
 def chain_circuit(cell):
-    """One chain in propagate on a carry in that rises at RISE_AT and falls at FALL_AT: the own cell's carries
-    o1 to o3, or the kit's k1 to k6."""
-    stages, prefix = (KIT_STAGES, "k") if cell == KIT else (OWN_STAGES, "o")
+    """One chain in propagate on a carry in that rises at RISE_AT and falls at FALL_AT."""
+    stages, prefix = chain_shape(cell)
     carry_in = ramps("vcin", "cin", "0", [(RISE_AT + RAMP / 2, "{vdd}"), (FALL_AT + RAMP / 2, "0")])
     lines = ["* supplies and carry in", "vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0", carry_in, "",
              f"* {stages} {cell} in propagate", *chain(cell, prefix, stages)]
@@ -76,7 +80,7 @@ def chain_circuit(cell):
 
 
 def chain_probes(cell):
-    stages, prefix = (KIT_STAGES, "k") if cell == KIT else (OWN_STAGES, "o")
+    stages, prefix = chain_shape(cell)
     return ["v(cin)", *(f"v({prefix}{stage})" for stage in range(1, stages + 1))]
 
 

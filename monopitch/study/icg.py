@@ -226,8 +226,9 @@ def clock_figures(waves, side, vdd):
     return values
 
 
-KIT_FIGURES = (*(f"kit_hold_gate_{edge}_ps" for edge in EDGES), *(f"kit_clock_to_gclk_{edge}_ps" for edge in EDGES),
-               "kit_clock_to_gclk_worse_ps")
+KIT_HOLDS = tuple(f"kit_hold_gate_{edge}_ps" for edge in EDGES)
+KIT_DELAYS = (*(f"kit_clock_to_gclk_{edge}_ps" for edge in EDGES), "kit_clock_to_gclk_worse_ps")
+KIT_FIGURES = KIT_HOLDS + KIT_DELAYS
 
 
 def run(setting, figures, kit):
@@ -258,7 +259,7 @@ def run(setting, figures, kit):
     rise, fall, slew = clock_edges(clk, vdd)
     figures.ps("clk_slew", slew)
     figures.ps("sweep_end", fall - rise)
-    values = dict(clock_figures(waves, "own", vdd), **{name: kit[name] for name in KIT_FIGURES[2:]})
+    values = dict(clock_figures(waves, "own", vdd), **{name: kit[name] for name in KIT_DELAYS})
     for name, value in values.items():
         figures.add(name, value)
     figures.add("clock_to_gclk_ratio", ratio("clock_to_gclk", values["own_clock_to_gclk_worse_ps"],
