@@ -185,6 +185,9 @@ class Bench:
         return [(side, f"{side}_{edge}", edge, HOLD_LEAD + offset)
                 for (side, edge), offset in zip(self.searches, offsets)]
 
+    def hold_name(self, trial):
+        return f"hold_{self.side}_{trial}"
+
     def holds(self):
         """Hold of GATE per (side, edge), after the CLK rise, by bisection."""
         trial = 0
@@ -193,7 +196,7 @@ class Bench:
             nonlocal trial
             trial += 1
             report(f"{self.side} hold run {trial} of {HOLD_STEPS + 2}")
-            waves = self.transient(f"hold_{self.side}_{trial}", self.hold_rows(offsets), HOLD_LEAD)
+            waves = self.transient(self.hold_name(trial), self.hold_rows(offsets), HOLD_LEAD)
             rise, fall, _ = clock_edges(probe(waves, "v(clk)"), self.vdd)
             return [as_old_enable(probe(waves, f"v(gclk_{side}_{edge})"), self.vdd, edge, rise, fall)
                     for side, edge in self.searches]
@@ -284,7 +287,7 @@ def kit_decks(bench, vdd):
     """The kit's delay deck and the first deck of its hold search, with the search's bounds and steps."""
     renderer = Renderer(STEP)
     bench = Bench(vdd, renderer, "kit")
-    bench.transient("hold_kit_1", bench.hold_rows([HOLD_BOUND] * len(bench.searches)), HOLD_LEAD)
+    bench.transient(bench.hold_name(1), bench.hold_rows([HOLD_BOUND] * len(bench.searches)), HOLD_LEAD)
     bench.kit_delay()
     constants = f"* hold search: bound {HOLD_BOUND:.6g} s, {HOLD_STEPS} steps"
     return [*renderer.decks, constants]

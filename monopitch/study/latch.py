@@ -157,14 +157,18 @@ class Bench:
         edge = clock_edge(self.pair[0].open_level, opening=True)
         return crossing(waves["v(clk)"], self.vdd / 2, edge, OPEN - RAMP)
 
-    def delays(self):
-        """Clock-to-Q from the opening edge and the reference D-to-Q, both edges."""
+    def delay_trials(self):
+        """D settled before the opening edge for clock-to-Q, and D well inside the open phase for D-to-Q."""
         trials = {}
         for latch in self.chosen:
             for edge in EDGES:
                 trials[f"{latch.side}_c2q_{edge}"] = (latch, edge, (SHUT + OPEN) / 2)
                 trials[f"{latch.side}_ref_{edge}"] = (latch, edge, CLOSE - REFERENCE)
-        waves = self.run(trials)
+        return trials
+
+    def delays(self):
+        """Clock-to-Q from the opening edge and the reference D-to-Q, both edges."""
+        waves = self.run(self.delay_trials())
         opening = self.opening(waves)
         clock_to_q, reference = {}, {}
         for latch in self.chosen:
@@ -299,12 +303,7 @@ def kit_decks(bench, vdd):
     """The kit's clock-to-Q deck and the first deck of its searches, with the search's bounds and steps."""
     renderer = Renderer()
     latch = Bench(cell_of(bench), renderer, vdd, None, side="kit")
-    trials = {}
-    for one in latch.chosen:
-        for edge in EDGES:
-            trials[f"{one.side}_c2q_{edge}"] = (one, edge, (SHUT + OPEN) / 2)
-            trials[f"{one.side}_ref_{edge}"] = (one, edge, CLOSE - REFERENCE)
-    latch.run(trials)
+    latch.run(latch.delay_trials())
     searches = latch.searches()
     latch.run(latch.search_trials(searches, [BOUND] * len(searches)))
     constants = (f"* searches: bound {BOUND:.6g} s, {STEPS} steps, reference at {REFERENCE:.6g} s, hold from "
