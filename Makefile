@@ -12,7 +12,7 @@ KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlx
 
 .PHONY: all venv views extract test unit signoff update-views clean
 
-all: extract
+all: extract block
 
 venv: $(VENV)/installed
 
@@ -31,6 +31,28 @@ extract: views
 	signoff extract $(CONFIG) $(CELLS)
 	signoff extract $(KIT_CONFIG) $(KIT_CELLS)
 
+# generate, route and stream both arrangements of the slice stack
+ARRANGEMENTS := hybrid sixteen
+BLOCK_LEF := build/lef/monopitch_sites.lef $(CELLS:%=build/lef/%.lef)
+BLOCK_GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: block block-one block-picture
+block: views
+	for arrangement in $(ARRANGEMENTS); do $(MAKE) --no-print-directory block-one ARRANGEMENT=$$arrangement || exit 1; done
+
+block-one:
+	$(PY) -m monopitch.block --arrangement $(ARRANGEMENT)
+	BLOCK=build/block/$(ARRANGEMENT) THREADS=$(JOBS) openroad -no_init -exit \
+	  -log build/block/$(ARRANGEMENT)/route.log flow/route.tcl > /dev/null || \
+	  { grep -E "ERROR|Error" build/block/$(ARRANGEMENT)/route.log | head -n 20; exit 1; }
+	grep -E "^(detailed_route left|route.tcl took)" build/block/$(ARRANGEMENT)/route.log
+	$(PY) -m monopitch.block.stream build/block/$(ARRANGEMENT)/routed.def --lef $(BLOCK_LEF) --gds $(BLOCK_GDS) \
+	  --out build/block/$(ARRANGEMENT)/monopitch_adder32.gds
+
+# draw the routed hybrid block for doc/block.rst
+block-picture: venv
+	$(PY) -m monopitch.block.picture build/block/hybrid/monopitch_adder32.gds --out doc/block_hybrid.png
+
 # measure the kit's figures of the spec benches at every corner and write their fixture
 .PHONY: kit-figures
 kit-figures: extract
@@ -42,15 +64,17 @@ unit: venv
 signoff: extract
 	signoff run $(CONFIG)
 
-test: extract
+test: extract block
 	$(MAKE) icarus
+	for arrangement in $(ARRANGEMENTS); do $(MAKE) --no-print-directory icarus-block ARRANGEMENT=$$arrangement || exit 1; done
 	$(PY) -m pytest -v -n $(JOBS) --dist worksteal --durations=10 tests
 	signoff run $(CONFIG)
+	signoff run $(CONFIG) -D arrangement=sixteen --only routed
 
 # write doc/spec.rst from the spec check of the last full signoff run
 .PHONY: spec-report
 spec-report: venv
-	$(PY) -m monopitch.study.report build/signoff/monopitch/spec
+	$(PY) -m monopitch.study.report build/signoff/monopitch-hybrid/spec
 
 .PHONY: icarus
 

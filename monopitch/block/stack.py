@@ -247,8 +247,8 @@ def check_taps(row):
     for slot in row.slots:
         if slot.instance.cell in (TAP, *FILLS):
             continue
-        for site in range(slot.site, slot.site + slot.sites + 1):
-            reach = min(max(left - site, site - right, 0) for left, right in taps) * tp.SITE_WIDTH
-            if reach > TAP_REACH:
-                raise BlockError(f"row {row.index}: {slot.instance.name} reaches {reach / 1000:.2f} um "
-                                 f"from the nearest tap, more than {TAP_REACH / 1000:.0f} um")
+        reach = max(min(max(left - site, site - right, 0) for left, right in taps)
+                    for site in range(slot.site, slot.site + slot.sites + 1)) * tp.SITE_WIDTH
+        if reach > TAP_REACH:
+            raise BlockError(f"row {row.index}: {slot.instance.name} reaches {reach / 1000:.2f} um "
+                             f"from the nearest tap, more than {TAP_REACH / 1000:.0f} um")

@@ -132,7 +132,7 @@ def collect_logs(spec_folder, benches):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the specification report from a signoff run.")
-    parser.add_argument("spec_folder", help="the spec folder of a signoff run, such as build/signoff/monopitch/spec")
+    parser.add_argument("spec_folder", help="the spec folder of a signoff run, such as build/signoff/monopitch-hybrid/spec")
     parser.add_argument("--config", default="signoff/monopitch.toml")
     parser.add_argument("--run", default="``signoff run signoff/monopitch.toml``",
                         help="words that name the run, in reStructuredText")

@@ -1,0 +1,185 @@
+"""Slice stack generator."""
+
+import re
+
+import pytest
+
+from monopitch.block import __main__ as generator
+from monopitch.block import macros as abstracts
+from monopitch.block import stack, writers
+from monopitch.block.macros import BlockError, Macro
+from monopitch.layout import template as tp
+
+from conftest import CASES, ROOT
+
+CASE = CASES / "block"
+SIZES = {"tap": (1, 1), "fill_1": (1, 1), "fill_2": (2, 1), "fa_1": (18, 1), "dbfa_1": (28, 2), "dlxtp_1": (13, 1),
+         "dlxtn_1": (13, 1), "icg_1": (16, 1), "inv_1": (3, 1), "tie": (3, 1)}
+PINS = {"fa_1": ("A", "B", "CIN", "COUT", "SUM"), "dbfa_1": ("A1", "A0", "B1", "B0", "CIN", "COUT", "SUM1", "SUM0"),
+        "dlxtp_1": ("D", "GATE", "Q"), "dlxtn_1": ("D", "GATE_N", "Q"), "icg_1": ("CLK", "GATE", "GCLK"),
+        "inv_1": ("A", "Y"), "tie": ("HI", "LO")}
+
+
+def library(**sites):
+    """Abstracts of the stack's cells, with some widths changed."""
+    result = {}
+    for name, (width, rows) in SIZES.items():
+        result[name] = Macro(name, sites.get(name, width), rows, PINS.get(name, ()) + writers.SUPPLIES)
+    return result
+
+
+def report(text):
+    print(text, flush=True)
+
+
+# arrangements
+@pytest.mark.parametrize("arrangement", stack.ARRANGEMENTS)
+def test_every_row_is_full_and_every_double_cell_sits_on_an_N_row(arrangement):
+    built = stack.build(arrangement, library())
+    for row in built.rows:
+        assert sum(slot.sites for slot in row.slots) == built.width
+        for slot in row.slots:
+            if slot.instance.cell == "dbfa_1" and not slot.upper:
+                assert row.orient == "N"
+    clock_rows = sum(1 for row in built.rows if row.kind == "clock")
+    assert clock_rows % 2 == (1 if arrangement == "hybrid" else 0)
+    report(f"{arrangement}: {len(built.rows)} rows of {built.width} sites, {clock_rows} clock rows")
+
+
+def test_hybrid_uses_fa_1_at_both_ends_and_fifteen_dbfa_1():
+    built = stack.build("hybrid", library())
+    adders = {instance.name: instance.cell for instance in built.instances if instance.cell in stack.ADDERS}
+    assert adders["stage0"] == adders["stage31"] == "fa_1"
+    assert sum(1 for cell in adders.values() if cell == "dbfa_1") == 15
+    assert {instance.cell for instance in built.instances} >= {"fill_1", "fill_2", "tap", "inv_1", "tie", "icg_1"}
+
+
+def test_sixteen_uses_sixteen_dbfa_1():
+    built = stack.build("sixteen", library())
+    cells = [instance.cell for instance in built.instances if instance.cell in stack.ADDERS]
+    assert cells == ["dbfa_1"] * 16
+
+
+@pytest.mark.parametrize("arrangement", stack.ARRANGEMENTS)
+def test_carry_chain_runs_from_the_tie_to_the_carry_out_latch(arrangement):
+    built = stack.build(arrangement, library())
+    adders = [instance for instance in built.instances if instance.cell in stack.ADDERS]
+    carries = [(instance.pins["CIN"], instance.pins["COUT"]) for instance in adders]
+    assert carries[0][0] == "carry_in"
+    for (_, out), (into, _) in zip(carries, carries[1:]):
+        assert out == into
+    assert carries[-1][1] == "c[32]"
+    latch = next(instance for instance in built.instances if instance.name == "cout_latch")
+    assert latch.pins == {"D": "c[32]", "GATE_N": "gclk_sum_n", "Q": "COUT"}
+
+
+# refusals
+def test_unknown_arrangement_is_refused(tmp_path):
+    with pytest.raises(BlockError, match="unknown arrangement nokit"):
+        generator.generate("nokit", ROOT / "lef", tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_unknown_cell_in_a_clock_row_is_refused():
+    rows = (("icg_a", "icg_b", "nand_1"),)
+    with pytest.raises(BlockError, match="unknown cell nand_1"):
+        stack.build("hybrid", library(), clock_rows=rows)
+
+
+def test_missing_abstract_is_refused():
+    macros = library()
+    del macros["tie"]
+    with pytest.raises(BlockError, match="unknown cell tie"):
+        stack.build("hybrid", macros)
+
+
+def test_missing_lef_is_refused(tmp_path):
+    with pytest.raises(BlockError, match="unknown cell tie: no LEF"):
+        abstracts.read(tmp_path / "tie.lef", "tie")
+
+
+@pytest.mark.parametrize("case, message", [("half_site.lef", "off the 0.46 um site grid"),
+                                           ("no_size.lef", "has no SIZE"),
+                                           ("garbled_size.lef", "unreadable SIZE line")])
+def test_bad_abstract_is_refused(case, message):
+    with pytest.raises(BlockError, match=message):
+        abstracts.read(CASE / case, "tie")
+
+
+def hybrid_clock_sites(macros):
+    """Sites of the hybrid's clock row: its cells, its inner tap and the taps at both ends."""
+    names = stack.CLOCK_ROWS["hybrid"][0]
+    cells = stack.clock_instances()
+    return sum(macros[cells[name].cell].sites if name != stack.TAP else 1 for name in names) + 2
+
+
+@pytest.mark.parametrize("over", [0, 1])
+def test_clock_row_that_fits_exactly_passes_and_one_site_over_fails(over):
+    plain = library()
+    spare = 70 - hybrid_clock_sites(plain)
+    macros = library(tie=3 + spare + over)
+    assert hybrid_clock_sites(macros) == 70 + over
+    if over:
+        with pytest.raises(BlockError, match="clock row 0 .* needs 71 sites, 1 more than the row's 70"):
+            stack.build("hybrid", macros)
+    else:
+        built = stack.build("hybrid", macros)
+        assert [slot.instance.cell for slot in built.rows[0].slots][-1] == "tap"
+    report(f"clock row {70 + over} sites of 70: {'refused' if over else 'placed'}")
+
+
+@pytest.mark.parametrize("arrangement, rows", [("hybrid", (("icg_a", "icg_b", "tap", "icg_sum"),
+                                                           ("clock_inv", "result_inv", "carry_tie"))),
+                                               ("sixteen", (("icg_a", "icg_b", "tap", "icg_sum", "clock_inv",
+                                                             "result_inv", "carry_tie"),))])
+def test_double_cell_on_an_FS_row_is_refused(arrangement, rows):
+    with pytest.raises(BlockError, match="lower half on row .*, an FS row"):
+        stack.build(arrangement, library(), clock_rows=rows)
+
+
+def test_cell_too_far_from_a_tap_is_refused():
+    rows = (("icg_a", "icg_b", "icg_sum", "clock_inv", "result_inv", "carry_tie"),)
+    with pytest.raises(BlockError, match="icg_sum reaches 15.64 um from the nearest tap"):
+        stack.build("hybrid", library(tie=14), clock_rows=rows)
+
+
+def test_cell_at_15_um_from_a_tap_passes():
+    row = stack.Row(0, "clock")
+    filler = stack.RowFiller(library(), row, 40)
+    filler.tap()
+    filler.add(stack.Instance("wide", "dlxtp_1"), sites=32)
+    stack.check_taps(row)
+    report("32 sites (14.72 um) beside a tap pass")
+    row.slots[-1].sites += 1
+    with pytest.raises(BlockError, match="wide reaches 15.18 um"):
+        stack.check_taps(row)
+
+
+# written views
+DEF_ROW = re.compile(r"^ROW (\S+) (\S+) (\d+) (\d+) (N|FS) ")
+DEF_COMPONENT = re.compile(r"^- (\S+) (\S+) \+ FIXED \( (\d+) (\d+) \) (N|FS) ;$")
+
+
+@pytest.mark.parametrize("arrangement", stack.ARRANGEMENTS)
+def test_written_def_puts_every_dbfa_1_on_a_double_row_over_an_N_row(arrangement, tmp_path):
+    generator.generate(arrangement, ROOT / "lef", tmp_path)
+    text = (tmp_path / f"{writers.MODULE}.def").read_text().splitlines()
+    rows = [DEF_ROW.match(line).groups() for line in text if DEF_ROW.match(line)]
+    units = {int(y): orient for _, site, _, y, orient in rows if site == tp.SITE}
+    doubles = {int(y): orient for _, site, _, y, orient in rows if site == tp.SITE_DOUBLE}
+    components = [DEF_COMPONENT.match(line).groups() for line in text if DEF_COMPONENT.match(line)]
+    stages = [(name, int(y), orient) for name, cell, _, y, orient in components if cell == "dbfa_1"]
+    assert len(stages) == (15 if arrangement == "hybrid" else 16)
+    for name, y, orient in stages:
+        assert orient == "N" and units[y] == "N" and doubles[y] == "N", name
+        assert units[y + tp.ROW_HEIGHT] == "FS", name
+    report(f"{arrangement}: {len(stages)} dbfa_1 on double rows over N rows, {len(components)} components")
+
+
+def test_written_netlist_names_every_port_once(tmp_path):
+    generator.generate("hybrid", ROOT / "lef", tmp_path)
+    text = (tmp_path / f"{writers.MODULE}.v").read_text()
+    assert text.startswith("// Generated by python -m monopitch.block")
+    assert "module monopitch_adder32 (CLK, EN_A, EN_B, EN_SUM, A, B, SUM, COUT);" in text
+    assert text.count("icg_1 ") == 3
+    assert "tap " not in text and "fill_" not in text
