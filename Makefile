@@ -7,6 +7,7 @@ PY := $(VENV)/bin/python
 JOBS := $(shell nproc)
 CELLS := tap fa_1 dbfa_1 dlxtp_1 dlxtn_1 icg_1
 CONFIG := signoff/monopitch.toml
+ARRANGEMENT ?= hybrid
 KIT_CONFIG := signoff/kit.toml
 KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__dlclkp_1
 
@@ -57,6 +58,11 @@ spec-report: venv
 # check the adder logic views on the DBFA truth table with Icarus
 icarus:
 	$(PYTHON) tb/run_bench.py
+
+# check the generated block netlist against the RTL with Icarus
+.PHONY: icarus-block
+icarus-block:
+	$(PYTHON) tb/run_block_bench.py --netlist build/block/$(ARRANGEMENT)/monopitch_adder32.v
 
 # copy the rebuilt abstracts over the committed ones
 update-views: views

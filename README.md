@@ -14,6 +14,7 @@ its reviews and the template are described in doc/.
 | `make spec-report` | writes doc/spec.rst from the spec check of the last `signoff run` |
 | `signoff sim signoff/monopitch.toml BENCH --corner tt_027C_1v80` | runs one spec bench (carry, fa, dlxtp, dlxtn or icg) at one corner and prints its figures |
 | `make icarus` | checks the Verilog views, the DBFA equations and the gate-level netlists on the DBFA truth table with Icarus Verilog |
+| `make icarus-block ARRANGEMENT=hybrid` | runs the generated block netlist of one arrangement (hybrid or sixteen) against rtl/adder32.v with Icarus Verilog, cycle by cycle |
 | `make -C benches/probes -j6 latch_window latch_write` | compares dlxtp_1 and dlxtn_1 with the kit's latches at schematic level, at three corners |
 | `make -C benches/probes -j2 icg_delay` | compares icg_1 with the kit's dlclkp_1 at schematic level, at three corners |
 | `make -C benches/probes second_tt` | checks the probes' clock-to-Q and CLK-to-GCLK delays at tt against a second deck, within 1 % |
@@ -38,8 +39,8 @@ first release that is not built yet.
 | monopitch/netlist | CDL reader and port-order readers |
 | monopitch/study | the spec benches that signoff runs, their ngspice runner, waveform measures and joint bisection, and the writer of doc/spec.rst |
 | schematics, lef, verilog | the committed CDL, LEF and Verilog views |
-| rtl | the DBFA equations and its 13-cell and 12-cell netlists of sky130_fd_sc_hd cells |
-| tb | Icarus bench with its runner, and the extraction of the DBFA truth table |
+| rtl | the 32-bit adder's RTL, the DBFA equations and its 13-cell and 12-cell netlists of sky130_fd_sc_hd cells |
+| tb | Icarus benches with their runners (DBFA truth table, and the block netlist against the RTL), and the extraction of the DBFA truth table |
 | signoff | sign-off configuration, the locked limits, the open items, and `kit.toml`, which only `signoff extract` reads, for the kit's cells with resistance |
 | benches | the committed kit figures of the spec benches |
 | benches/probes | ngspice probes of the reviews, the carry and leakage probes of dbfa_1, and the schematic probes of the latches and the clock gate against the kit's cells |
