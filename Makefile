@@ -85,8 +85,9 @@ icarus:
 
 # check the generated block netlist against the RTL with Icarus
 .PHONY: icarus-block
-icarus-block:
-	$(PYTHON) tb/run_block_bench.py --netlist build/block/$(ARRANGEMENT)/monopitch_adder32.v
+icarus-block: venv
+	$(PY) -m monopitch.block --arrangement $(ARRANGEMENT) --out build/block/$(ARRANGEMENT)/netlist
+	$(PYTHON) tb/run_block_bench.py --netlist build/block/$(ARRANGEMENT)/netlist/monopitch_adder32.v
 
 # copy the rebuilt abstracts over the committed ones
 update-views: views

@@ -10,6 +10,8 @@ import sys
 
 import pytest
 
+from monopitch.block import __main__ as generator
+
 from conftest import CASES, ROOT
 
 RUNNER = ROOT / "tb" / "run_block_bench.py"
@@ -17,7 +19,6 @@ RTL = ROOT / "rtl" / "adder32.v"
 BLOCK_CASES = CASES / "block"
 PLANTED = BLOCK_CASES / "adder32_sum_bit_inverted.v"
 CLOSING = re.compile(r"^(\d+) cycles compared, (\d+) mismatches$", re.MULTILINE)
-GENERATOR_ABSENT = importlib.util.find_spec("monopitch.block") is None
 
 spec = importlib.util.spec_from_file_location("run_block_bench", RUNNER)
 runner = importlib.util.module_from_spec(spec)
@@ -184,11 +185,9 @@ def test_bench_fails_when_vvp_crashes(tmp_path):
 
 
 # generated netlists
-@pytest.mark.xfail(GENERATOR_ABSENT, strict=True,
-                   reason="the block generator monopitch.block is not in this tree, so it has written no netlist")
 @pytest.mark.parametrize("arrangement", ["hybrid", "sixteen"])
 def test_bench_passes_on_generated_netlist(tmp_path, arrangement):
-    netlist = ROOT / "build" / "block" / arrangement / "monopitch_adder32.v"
-    result = bench(tmp_path / "build", netlist)
+    generator.generate(arrangement, ROOT / "lef", tmp_path / "netlist")
+    result = bench(tmp_path / "build", tmp_path / "netlist" / "monopitch_adder32.v")
     assert result.returncode == 0
     assert "2716 cycles compared, 0 mismatches" in result.stdout.splitlines()
