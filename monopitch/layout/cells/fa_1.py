@@ -25,6 +25,9 @@ P_LI = (1785, 2115)
 PAD_LI = (865, 1195)
 P_JUMPER = (1445, 1615)
 
+# li1 pins of A and B: the gate contact and the vertical track that its li1 reaches
+PIN_CONTACTS = (("A", "cA", tp.vertical_track(2)), ("B", "pB", tp.vertical_track(7)))
+
 # Both strips put n and p transistors of one input on one gate column, as in every mirror adder.
 # Gate centres are set by the gate contacts: 0.48 um apart, and 0.34 um clear of any li1 that
 # crosses the contact row (the outputs COUTB and SUMB) or rises past it (the p-side jumpers).
@@ -172,6 +175,13 @@ def draw():
         canvas.rect("met1.pin", min(xs), track - LANE_HALF, max(xs), track + LANE_HALF)
         label_x = next(tp.vertical_track(k) for k in range(SITES) if tp.vertical_track(k) > min(xs))
         canvas.label(net, "met1.label", label_x, track)
+
+    # Widen the li1 of one gate contact of A and of B over a vertical track, as their li1 pins.
+    # The poly pads keep poly.2 to their neighbours only where they stand, so the li1 is widened instead.
+    for net, gate, track_x in PIN_CONTACTS:
+        x = pads[gate]
+        canvas.rect("li1", min(x, track_x) - HALF_LI, PAD_LI[0], max(x, track_x) + HALF_LI, PAD_LI[1])
+        canvas.pin(net, "li1", track_x - HALF_LI, PAD_LI[0], track_x + HALF_LI, PAD_LI[1])
 
     # Drop CIN to the lowest track between the uncontacted diffusions of the sum stack, and widen its
     # foot over the nearest vertical track so that a router can land there too.
