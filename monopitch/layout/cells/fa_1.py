@@ -25,8 +25,8 @@ P_LI = (1785, 2115)
 PAD_LI = (865, 1195)
 P_JUMPER = (1445, 1615)
 
-# li1 pins of A and B: the gate contact and the vertical track that its li1 reaches
-PIN_CONTACTS = (("A", "cA", tp.vertical_track(2)), ("B", "pB", tp.vertical_track(7)))
+# li1 pins of A and B: the gate contact whose landing moves onto a vertical track, and that track
+PIN_CONTACTS = (("A", "sA", tp.vertical_track(15)), ("B", "pB", tp.vertical_track(7)))
 
 # Both strips put n and p transistors of one input on one gate column, as in every mirror adder.
 # Gate centres are set by the gate contacts: 0.48 um apart, and 0.34 um clear of any li1 that
@@ -153,10 +153,10 @@ def draw():
         else:
             canvas.rect("met1", x - LANDING_X, y - LANDING_Y, x + LANDING_X, y + LANDING_Y)
 
-    def gate_landing(name, track):
+    def gate_landing(name, track, x=None):
         low, high = reach[name]
         reach[name] = [min(low, LANDING[track] - HALF_LICON), max(high, LANDING[track] + HALF_LICON)]
-        land(pads[name], track)
+        land(pads[name] if x is None else x, track)
 
     def lane(x0, x1, track):
         canvas.rect("met1", min(x0, x1), track - LANE_HALF, max(x0, x1), track + LANE_HALF)
@@ -166,22 +166,23 @@ def draw():
         canvas.rect("met1", x - LANDING_X, LANDING[low], x + LANDING_X, LANDING[high])
 
     # inputs on their own met1 lanes, which are their pins
+    moved = {gate: track_x for _, gate, track_x in PIN_CONTACTS}
     for net, track in (("A", T2), ("B", T3), ("CIN", T4)):
         members = [name for name in names if nets[name] == net]
         for name in members:
-            gate_landing(name, track)
+            gate_landing(name, track, moved.get(name))
         xs = [pads[name] for name in members]
         lane(min(xs), max(xs), track)
         canvas.rect("met1.pin", min(xs), track - LANE_HALF, max(xs), track + LANE_HALF)
         label_x = next(tp.vertical_track(k) for k in range(SITES) if tp.vertical_track(k) > min(xs))
         canvas.label(net, "met1.label", label_x, track)
 
-    # Widen the li1 of one gate contact of A and of B over a vertical track, as their li1 pins.
-    # The poly pads keep poly.2 to their neighbours only where they stand, so the li1 is widened instead.
+    # Widen the li1 of the moved landings of A and B from their gate contacts, as their li1 pins.
+    # The poly pads keep poly.2 to their neighbours only where they stand, so the landing moves instead.
     for net, gate, track_x in PIN_CONTACTS:
-        x = pads[gate]
-        canvas.rect("li1", min(x, track_x) - HALF_LI, PAD_LI[0], max(x, track_x) + HALF_LI, PAD_LI[1])
-        canvas.pin(net, "li1", track_x - HALF_LI, PAD_LI[0], track_x + HALF_LI, PAD_LI[1])
+        x, (low, high) = pads[gate], reach[gate]
+        canvas.rect("li1", min(x, track_x) - HALF_LI, low, max(x, track_x) + HALF_LI, high)
+        canvas.pin(net, "li1", track_x - HALF_LI, low, track_x + HALF_LI, high)
 
     # Drop CIN to the lowest track between the uncontacted diffusions of the sum stack, and widen its
     # foot over the nearest vertical track so that a router can land there too.
