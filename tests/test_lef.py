@@ -2,10 +2,11 @@
 
 import re
 
+import klayout.db as db
 import pytest
 
-from conftest import CASES
-from monopitch.layout import lef
+from conftest import CASES, view
+from monopitch.layout import cells, lef
 from monopitch.layout import template as tp
 from monopitch.layout.cell import Canvas
 from monopitch.netlist import cdl, ports
@@ -187,3 +188,130 @@ def test_gds_without_the_cell_or_outline_fails(tmp_path):
     with pytest.raises(lef.LefError, match="no areaid.sc outline") as error:
         lef.abstract(tmp_path / "wide.gds", SCHEMATIC)
     print(f"wide.gds without a template: {error.value}", flush=True)
+
+
+# li1 of a signal pin must hold an mcon on a vertical track
+MCON = 170
+MCON_BOTTOM = 600
+
+
+def mcon_cell(folder, shift=0, height=MCON, extra=None):
+    """Write mcon_pin with A as li1 one mcon wide, moved by shift nanometres and labelled on track 0."""
+    def pin_a(canvas):
+        x = tp.vertical_track(0) - MCON // 2 + shift
+        canvas.pin("A", "li1", x, MCON_BOTTOM, x + MCON, MCON_BOTTOM + height, label_x=tp.vertical_track(0))
+        if extra:
+            extra(canvas)
+
+    return small_cell(folder, "mcon_pin", pins=(("Y", 1, 0),), extra=pin_a)
+
+
+def pin_rects(text, pin, layer):
+    block = re.search(rf"PIN {pin}\n.*?END {pin}", text, re.S).group(0)
+    part = re.search(rf"LAYER {layer} ;\n((?:\s*RECT .*\n)+)", block + "\n")
+    return [] if part is None else re.findall(r"RECT (.*) ;", part.group(1))
+
+
+def test_li1_exactly_one_mcon_on_a_track_is_accepted(tmp_path):
+    text, _ = written(tmp_path, mcon_cell(tmp_path))
+    rects = pin_rects(text, "A", "li1")
+    print(f"mcon_pin: A li1 {rects}", flush=True)
+    assert rects == ["0.145 0.600 0.315 0.770"]
+
+
+@pytest.mark.parametrize("shift, height", [(5, MCON), (-5, MCON), (0, MCON - 5)],
+                         ids=["right-5", "left-5", "short-5"])
+def test_li1_just_short_of_an_mcon_is_refused(tmp_path, shift, height):
+    gds = mcon_cell(tmp_path, shift=shift, height=height)
+    print(f"mcon_pin: A li1 {MCON} x {height} nm, {shift} nm off track 0", flush=True)
+    with pytest.raises(lef.LefError, match="signal pin A has no li1 that holds a 0.170 um mcon on a vertical track") \
+            as error:
+        lef.abstract(gds, SCHEMATIC)
+    print(f"  refused: {error.value}", flush=True)
+
+
+def test_mcon_across_two_li1_pin_shapes_is_accepted(tmp_path):
+    def upper_part(canvas):
+        x = tp.vertical_track(0) - MCON // 2
+        canvas.rect("li1", x, MCON_BOTTOM + 80, x + MCON, MCON_BOTTOM + 300)
+        canvas.rect("li1.pin", x, MCON_BOTTOM + 80, x + MCON, MCON_BOTTOM + 300)
+
+    gds = mcon_cell(tmp_path, height=80, extra=upper_part)
+    text, _ = written(tmp_path, gds)
+    print(f"mcon_pin: A li1 in two abutting shapes, {pin_rects(text, 'A', 'li1')}", flush=True)
+    assert pin_rects(text, "A", "li1") == ["0.145 0.600 0.315 0.900"]
+
+
+def arms_cell(folder, arm):
+    """Write mcon_pin with A as two li1 arms of the given height across track 1, joined left of the track."""
+    track = tp.vertical_track(1)
+
+    def arms(canvas):
+        x = track - MCON // 2
+        for bottom in (MCON_BOTTOM, MCON_BOTTOM + 2 * MCON - 5):
+            canvas.pin("A", "li1", x - 200, bottom, x + MCON, bottom + arm, label_x=track)
+        for layer in ("li1", "li1.pin"):
+            canvas.rect(layer, x - 200, MCON_BOTTOM, x - 30, MCON_BOTTOM + 2 * MCON - 5 + arm)
+
+    print(f"mcon_pin: A li1 as two arms {arm} nm high across track 1, joined left of the track", flush=True)
+    return small_cell(folder, "mcon_pin", sites=3, pins=(("Y", 2, 0),), extra=arms)
+
+
+def test_arms_one_mcon_high_are_accepted(tmp_path):
+    text, _ = written(tmp_path, arms_cell(tmp_path, MCON))
+    print(f"  A li1 {pin_rects(text, 'A', 'li1')}", flush=True)
+    assert pin_rects(text, "A", "li1")[0] == "0.405 0.600 0.775 0.770"
+
+
+def test_arms_just_short_of_an_mcon_are_refused(tmp_path):
+    gds = arms_cell(tmp_path, MCON - 5)
+    with pytest.raises(lef.LefError, match="signal pin A has no li1 that holds") as error:
+        lef.abstract(gds, SCHEMATIC)
+    print(f"  refused: {error.value}", flush=True)
+
+
+def test_no_li1_holds_no_mcon():
+    print("empty region: expecting no track", flush=True)
+    assert lef.mcon_track(db.Region()) is None
+
+
+def test_met1_only_signal_pin_is_refused(tmp_path):
+    def met1_a(canvas):
+        x = tp.vertical_track(0)
+        canvas.pin("A", "met1", x - 145, 780, x + 145, 920)
+
+    gds = small_cell(tmp_path, "met1_pin", pins=(("Y", 1, 0),), extra=met1_a)
+    print("met1_pin: A drawn on met1 alone", flush=True)
+    with pytest.raises(lef.LefError, match="signal pin A has no li1 in its PORT") as error:
+        lef.abstract(gds, SCHEMATIC)
+    print(f"  refused: {error.value}", flush=True)
+
+
+def test_supply_pins_are_not_judged(tmp_path):
+    def off_track_vpwr(canvas):
+        x = tp.vertical_track(1) + 40
+        canvas.pin("VPWR", "li1", x, 1800, x + 100, 1900)
+
+    gds = mcon_cell(tmp_path, extra=off_track_vpwr)
+    text, _ = written(tmp_path, gds)
+    for pin in cdl.SUPPLIES:
+        print(f"mcon_pin: {pin} li1 {pin_rects(text, pin, 'li1')}, met1 {pin_rects(text, pin, 'met1')}", flush=True)
+    assert pin_rects(text, "VGND", "li1") == [] and pin_rects(text, "VGND", "met1")
+    assert pin_rects(text, "VPWR", "li1") == ["0.730 1.800 0.830 1.900"]
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_committed_signal_pins_hold_an_mcon_on_a_track(name):
+    text = view("lef", name).read_text()
+    subckt = cdl.cell(view("cdl", name), name)
+    for pin in subckt.ports:
+        if pin in cdl.SUPPLIES:
+            continue
+        region = db.Region()
+        for rect in pin_rects(text, pin, "li1"):
+            left, bottom, right, top = (round(float(value) * 1000) for value in rect.split())
+            region.insert(db.Box(left, bottom, right, top))
+        x = lef.mcon_track(region)
+        print(f"{name} {pin}: li1 x {region.bbox().left / 1000:.3f} to {region.bbox().right / 1000:.3f} um, "
+              f"mcon on the track at {x if x is None else x / 1000} um", flush=True)
+        assert x is not None

@@ -26,3 +26,12 @@
 .SUBCKT unpinned A Y VGND VNB VPB VPWR
 *.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
 .ENDS unpinned
+
+* mcon_pin holds the li1 pin cases of the mcon rule, met1_pin a signal pin drawn on met1 alone.
+.SUBCKT mcon_pin A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
+.ENDS mcon_pin
+
+.SUBCKT met1_pin A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
+.ENDS met1_pin
