@@ -108,11 +108,13 @@ CIN run across the cell on met1 lanes, and those lanes are part of their pins.
      - position (um)
      - shape
    * - A
-     - met1 track at y = 0.85
-     - met1 lane only
+     - met1 track at y = 0.85, vertical track at x = 7.13
+     - met1 lane, and li1 under the landing of the sA gate contact
+       (y = 0.78 to 1.195)
    * - B
-     - met1 track at y = 1.19
-     - met1 lane only
+     - met1 track at y = 1.19, vertical track at x = 3.45
+     - met1 lane, and li1 under the landing of the pB gate contact
+       (y = 0.865 to 1.275)
    * - CIN
      - met1 track at y = 1.53, vertical track at x = 6.67
      - met1 lane, and a li1 foot on the lowest met1 track
@@ -127,10 +129,20 @@ A vertical met2 wire on the COUT or CIN track reaches the pin in both
 orientations, so the bit-0 fa_1 of the hybrid stack reaches the stage above
 on its FS row. The two pins are not on one track, so the stack generator must
 offset fa_1 against dbfa_1, whose CIN and COUT share the track at 8.97 um
-(Design review, section First review, finding 14). A and B have no li1 in
-their PORTs, which breaks the rule that every signal pin holds li1 over a
-vertical track (Design review, section Review of the changed plan, finding
-C4).
+(Design review, section First review, finding 14).
+
+Every signal pin holds li1 over a vertical track where a router can land an
+mcon, and the LEF writer refuses a cell in which it does not (Design review,
+section Review of the changed plan, finding C4). The gate pads of A and B stay
+on their gates, most of them at exactly the poly.2 spacing from their
+neighbours. The met1 landing of one gate contact of each input is moved onto a
+track instead, and the li1 of the contact is widened to reach it. The landing of the sA
+contact moves 0.045 um left to the track at 7.13 um, and that of the pB contact
+moves 0.28 um right to the track at 3.45 um. The li1 on the track under each
+moved landing is part of the pin, so an mcon that a router places there can
+coincide with the cell's own. The first contacts, cA and cB, are not used,
+because a landing on the track beside them would come closer than met1.2 to
+the landing of B at cB, or closer than li.3 to the COUTB column.
 
 ``signoff run signoff/monopitch.toml`` finds no violation in drc and abutment
 for the cell in CI, and lvs finds its port order equal to the LEF's.
@@ -203,3 +215,7 @@ of 4b slows fa_1's sum, which no row measures. The rest of the gap lies in the
 carry inverter's 0.79 um pfet against the kit's 1.0 um, the resistance of VPWR
 and the coupling of the CIN and COUTB lanes, which need a new routing of the
 cell.
+
+The li1 pins of A and B slowed the rising carry by 0.1 to 0.2 ps (225.01 to
+225.14 ps at tt). Against the kit extracted with resistance, fa_stage moved
+from 1.046, 0.992 and 1.046 to 1.047, 0.993 and 1.047 at tt, ss and ff.
