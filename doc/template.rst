@@ -188,4 +188,6 @@ Implant bands at the rails
 
 Every cell's nsdm reaches 0.19 past its VGND edge and its psdm 0.19 past its VPWR edge, as in the kit's cells, and the tap follows the same rule: nsdm from the VGND edge to 0.19, psdm from there to 0.85 around the substrate tie, nsdm from 1.53 around the n-well tie and psdm in the last 0.19 below VPWR. Each rail therefore lies in one implant band 0.38 wide, whatever stands on either side of it. Without this, a tap beside a cell in one row and a cell beside a tap in the next row meet at a single corner on the VGND rail, nsdm to nsdm and psdm to psdm, which the KLayout deck flags as nsdm.1, nsdm.2, psdm.1 and psdm.2. To fit the tie and its implant enclosure in the band from 0.19 to 0.85, the tap's ties are 0.175 wide, which keeps the tie area at 0.0718 um2 against the 0.0701 um2 of nsd.10b and psd.10b.
 
+hvtp follows the same reasoning. Every cell, the tap and the fills included, carries hvtp over its whole n-well half, from 1.135 to the VPWR edge, as the kit's taps do. A tap without hvtp beside a cell in one row and a cell beside such a tap in the next row meet hvtp to hvtp at a single corner on the VPWR rail, which the KLayout deck flags as hvtp.1 and hvtp.2. The abutment check found this corner between fa_1 and the tap once inv_1, tie, fill_1 and fill_2 joined the library and changed the sample of neighbours.
+
 The unit tests of the template check the arithmetic above, including one case just past each limit, and compare the PCells' rule constants with both decks.

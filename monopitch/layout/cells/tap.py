@@ -17,7 +17,9 @@ NWELL_OVERHANG = 190
 
 def draw():
     canvas = Canvas("tap", sites=1)
-    canvas.row_template(implants=False, hvtp=False)
+    # Keep hvtp over the n-well half as every other cell has it, as the kit's taps do, so that taps in
+    # neighbouring rows and columns leave no hvtp corners on the shared VPWR rail (hvtp.1, hvtp.2).
+    canvas.row_template(implants=False)
     width, top = canvas.width, tp.ROW_HEIGHT
 
     # Keep each implant 0.38 um from the neighbour's implant strip of the same kind (nsdm.1, psdm.1).
