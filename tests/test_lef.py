@@ -4,10 +4,11 @@ import re
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, schematic
 from monopitch.layout import lef
 from monopitch.layout import template as tp
 from monopitch.layout.cell import Canvas
+from monopitch.layout.cells import CELLS
 from monopitch.netlist import cdl, ports
 
 SCHEMATIC = CASES / "lef" / "cells.cdl"
@@ -82,6 +83,40 @@ def test_triple_height_cell_is_refused(tmp_path):
     with pytest.raises(lef.LefError, match="no site is 7.140 um high") as error:
         lef.abstract(gds, SCHEMATIC)
     print(f"three rows: {error.value}", flush=True)
+
+
+# macro classes
+CLASSES = [("order_ay", 2, "CORE"), ("tap", 1, "CORE WELLTAP"), ("fill_1", 1, "CORE SPACER"),
+           ("fill_2", 2, "CORE SPACER"), ("bare_spacer", 1, "CORE")]
+
+
+@pytest.mark.parametrize("name, sites, expected", CLASSES, ids=[name for name, _, _ in CLASSES])
+def test_macro_class_follows_the_cell(tmp_path, name, sites, expected):
+    pins = (("A", 0, 0), ("Y", 1, 0)) if name == "order_ay" else ()
+    gds = small_cell(tmp_path, name, sites=sites, pins=pins)
+    text, _ = written(tmp_path, gds)
+    found = re.findall(r"^\s*CLASS (.+) ;", text, re.M)
+    print(f"{name}: CLASS {' / '.join(found)}", flush=True)
+    assert found == [expected]
+
+
+def unclassed(subckts):
+    """Cells whose schematic holds no device and no signal port, but which the writer calls plain CORE."""
+    return [item.name for item in subckts
+            if not item.devices and set(item.ports) <= set(cdl.SUPPLIES) and item.name not in lef.CLASSES]
+
+
+def test_every_bare_cell_has_a_class():
+    subckts = [cdl.cell(schematic(name), name) for name in CELLS]
+    bare = [item.name for item in subckts if not item.devices]
+    print(f"cells without devices: {' '.join(bare)}", flush=True)
+    assert unclassed(subckts) == []
+
+
+def test_bare_cell_without_a_class_is_found():
+    found = unclassed(cdl.read(SCHEMATIC).values())
+    print(f"{SCHEMATIC.name}: bare cells left as CORE: {' '.join(found)}", flush=True)
+    assert found == ["bare_spacer"]
 
 
 def test_pin_on_last_track_is_accepted(tmp_path):

@@ -10,6 +10,7 @@ from monopitch.netlist import cdl
 METALS = ("li1", "met1", "met2")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 GENERATOR = "python -m monopitch.layout.build"
+CLASSES = {"tap": "CORE WELLTAP", "fill_1": "CORE SPACER", "fill_2": "CORE SPACER"}
 
 
 class LefError(ValueError):
@@ -94,7 +95,7 @@ def abstract(gds, schematic, name=None):
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         f"MACRO {name}",
-        "  CLASS CORE ;" if name not in ("tap",) else "  CLASS CORE WELLTAP ;",
+        f"  CLASS {CLASSES.get(name, 'CORE')} ;",
         f"  FOREIGN {name} ;",
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {um(outline.width())} BY {um(outline.height())} ;",

@@ -26,3 +26,21 @@
 .SUBCKT unpinned A Y VGND VNB VPB VPWR
 *.PININFO A:I Y:O VGND:B VNB:B VPB:B VPWR:B
 .ENDS unpinned
+
+* Cells without signal ports, for the macro classes. bare_spacer holds no device and is left out of
+* the writer's classes on purpose.
+.SUBCKT tap VGND VNB VPB VPWR
+*.PININFO VGND:B VNB:B VPB:B VPWR:B
+.ENDS tap
+
+.SUBCKT fill_1 VGND VNB VPB VPWR
+*.PININFO VGND:B VNB:B VPB:B VPWR:B
+.ENDS fill_1
+
+.SUBCKT fill_2 VGND VNB VPB VPWR
+*.PININFO VGND:B VNB:B VPB:B VPWR:B
+.ENDS fill_2
+
+.SUBCKT bare_spacer VGND VNB VPB VPWR
+*.PININFO VGND:B VNB:B VPB:B VPWR:B
+.ENDS bare_spacer
