@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 # one pytest worker per core that this process may use
 JOBS := $(shell nproc)
-CELLS := tap fa_1 dbfa_1 dlxtp_1 dlxtn_1 icg_1
+CELLS := tap fa_1 dbfa_1 dlxtp_1 dlxtn_1 icg_1 inv_1 tie fill_1 fill_2
 CONFIG := signoff/monopitch.toml
 KIT_CONFIG := signoff/kit.toml
 KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__dlclkp_1

@@ -2,7 +2,7 @@
 
 import importlib
 
-CELLS = ("tap", "fa_1", "dbfa_1", "dlxtp_1", "dlxtn_1", "icg_1")
+CELLS = ("tap", "fa_1", "dbfa_1", "dlxtp_1", "dlxtn_1", "icg_1", "inv_1", "tie", "fill_1", "fill_2")
 
 
 def draw(name):
