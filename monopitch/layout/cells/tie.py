@@ -12,12 +12,14 @@ HALF_PAD = 135
 # Both devices are at the kit's narrowest finger, because they only hold gates.
 WIDTH = 420
 END = pcells.LICON_TO_GATE + pcells.LICON + pcells.DIFF_ENCLOSE
+CONTACT = pcells.GATE_HALF + pcells.LICON_TO_GATE + HALF_LICON
 
 # The nfet stands at the left side and the pfet at the right, each 0.135 um from its side (diff/tap.3).
 # Their gates are 0.43 um apart, so each gate contact sits 0.025 um outward of its gate to keep poly.2
 # between the two contacts of the pad row.
-N_GATE = 135 + END + pcells.GATE_HALF
-P_GATE = SITES * tp.SITE_WIDTH - 135 - END - pcells.GATE_HALF
+SIDE = 135
+N_GATE = SIDE + END + pcells.GATE_HALF
+P_GATE = SITES * tp.SITE_WIDTH - SIDE - END - pcells.GATE_HALF
 PAD_SHIFT = 25
 N_PAD = N_GATE - PAD_SHIFT
 P_PAD = P_GATE + PAD_SHIFT
@@ -46,10 +48,8 @@ def draw():
     p_bottom = tp.PDIFF_TOP - WIDTH
     canvas.place("nfet", n_left, tp.NDIFF_BOTTOM, w=WIDTH / 1000, l=0.15, poly_above=(PAD_LI[1] - n_top) / 1000)
     canvas.place("pfet", p_left, p_bottom, w=WIDTH / 1000, l=0.15, poly_below=(p_bottom - PAD_LI[0]) / 1000)
-    n_source, n_drain = N_GATE - pcells.GATE_HALF - pcells.LICON_TO_GATE - HALF_LICON, \
-        N_GATE + pcells.GATE_HALF + pcells.LICON_TO_GATE + HALF_LICON
-    p_drain, p_source = P_GATE - pcells.GATE_HALF - pcells.LICON_TO_GATE - HALF_LICON, \
-        P_GATE + pcells.GATE_HALF + pcells.LICON_TO_GATE + HALF_LICON
+    n_source, n_drain = N_GATE - CONTACT, N_GATE + CONTACT
+    p_drain, p_source = P_GATE - CONTACT, P_GATE + CONTACT
 
     # gate contacts in the row between the diffusions
     canvas.rect("npc", 0, tp.NPC_BOTTOM, canvas.width, tp.NPC_TOP)
