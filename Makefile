@@ -50,6 +50,12 @@ block-one:
 	$(PY) -m monopitch.block.stream build/block/$(ARRANGEMENT)/routed.def --lef $(BLOCK_LEF) --gds $(BLOCK_GDS) \
 	  --out build/block/$(ARRANGEMENT)/monopitch_adder32.gds
 
+# write the table of both routed blocks for doc/block.rst, naming the run
+RUN ?= make block at $(shell git rev-parse --short HEAD)
+.PHONY: block-report
+block-report: venv
+	$(PY) -m monopitch.block.summary --run "$(RUN)" --out doc/block_figures.rst
+
 # draw the routed hybrid block for doc/block.rst
 block-picture: venv
 	$(PY) -m monopitch.block.picture build/block/hybrid/monopitch_adder32.gds --out doc/block_hybrid.png
@@ -86,7 +92,7 @@ icarus:
 # check the generated block netlist against the RTL with Icarus
 .PHONY: icarus-block
 icarus-block: venv
-	$(PY) -m monopitch.block --arrangement $(ARRANGEMENT) --out build/block/$(ARRANGEMENT)/netlist
+	$(PY) -m monopitch.block --arrangement $(ARRANGEMENT) --lef lef --out build/block/$(ARRANGEMENT)/netlist
 	$(PYTHON) tb/run_block_bench.py --netlist build/block/$(ARRANGEMENT)/netlist/monopitch_adder32.v
 
 # copy the rebuilt abstracts over the committed ones
