@@ -33,7 +33,41 @@ global_connect
 set_voltage_domain -power VPWR -ground VGND
 define_pdn_grid -name stack -pins met4
 add_pdn_stripe -grid stack -layer met1 -width 0.48 -followpins
-add_pdn_stripe -grid stack -layer met4 -width 1.6 -pitch 13.8 -offset 6.9
+
+# Put one met4 strap over each column of taps, VGND and VPWR by turns from the left, because a tap column
+# holds no signal pin, so the via stacks down to the rails block no pin access.
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+set core_x [[$block getCoreArea] xMin]
+set core_width [expr {[[$block getCoreArea] dx] / double($dbu)}]
+set columns {}
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] getName] eq "tap"} {
+    set box [$inst getBBox]
+    lappend columns [expr {([$box xMin] + [$box xMax]) / 2 - $core_x}]
+  }
+}
+set columns [lsort -integer -unique $columns]
+# pdngen refuses a strap whose offset (its centre) plus its width passes the core's edge, so the column at
+# the right edge gets none; every rail still meets a strap of its net.
+set nets {VGND VPWR}
+set straps 0
+foreach column $columns {
+  set offset [expr {$column / double($dbu)}]
+  if {$offset + 0.46 > $core_width} {
+    puts "no strap over the tap column at [format %.3f $offset] um, at the core's edge"
+    continue
+  }
+  set net [lindex $nets 0]
+  set nets [list [lindex $nets 1] $net]
+  puts "met4 strap of $net over the tap column at [format %.3f $offset] um in the core"
+  add_pdn_stripe -grid stack -layer met4 -width 0.46 -nets $net -offset $offset -pitch $core_width
+  incr straps
+}
+if {$straps < 2} {
+  puts "ERROR: $straps met4 straps, needs one for each supply"
+  exit 1
+}
 add_pdn_connect -grid stack -layers {met1 met4}
 pdngen
 

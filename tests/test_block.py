@@ -81,7 +81,7 @@ def test_unknown_arrangement_is_refused(tmp_path):
 
 
 def test_unknown_cell_in_a_clock_row_is_refused():
-    rows = (("icg_a", "icg_b", "nand_1"),)
+    rows = ((("icg_a", "icg_b", "nand_1"), ()),)
     with pytest.raises(BlockError, match="unknown cell nand_1"):
         stack.build("hybrid", library(), clock_rows=rows)
 
@@ -106,41 +106,44 @@ def test_bad_abstract_is_refused(case, message):
         abstracts.read(CASE / case, "tie")
 
 
-def hybrid_clock_sites(macros):
-    """Sites of the hybrid's clock row: its cells, its inner tap and the taps at both ends."""
-    names = stack.CLOCK_ROWS["hybrid"][0]
-    cells = stack.clock_instances()
-    return sum(macros[cells[name].cell].sites if name != stack.TAP else 1 for name in names) + 2
+@pytest.mark.parametrize("over", [0, 1])
+def test_clock_stretch_that_fits_exactly_passes_and_one_site_over_fails(over):
+    rows = ((("icg_a", "icg_b", "icg_sum", "clock_inv", "carry_tie"), ("result_inv",)),)
+    macros = library(tie=3 + over)
+    assert 3 * 16 + 3 + 3 + over == stack.stretches(macros)[0] + over == 54 + over
+    if over:
+        with pytest.raises(BlockError, match="clock row 0 needs 55 sites in its left stretch, 1 more than its 54"):
+            stack.build("hybrid", macros, clock_rows=rows)
+    else:
+        built = stack.build("hybrid", macros, clock_rows=rows)
+        cells = [slot.instance.cell for slot in built.rows[0].slots]
+        assert cells[:7] == ["tap", "icg_1", "icg_1", "icg_1", "inv_1", "tie", "tap"]
+    report(f"left stretch {54 + over} sites of 54: {'refused' if over else 'placed'}")
 
 
 @pytest.mark.parametrize("over", [0, 1])
-def test_clock_row_that_fits_exactly_passes_and_one_site_over_fails(over):
-    plain = library()
-    spare = 70 - hybrid_clock_sites(plain)
-    macros = library(tie=3 + spare + over)
-    assert hybrid_clock_sites(macros) == 70 + over
+def test_right_stretch_that_fits_exactly_passes_and_one_site_over_fails(over):
+    rows = ((("icg_a", "icg_b", "icg_sum"), ("clock_inv", "result_inv", "carry_tie")),)
+    macros = library(tie=7 + over)
     if over:
-        with pytest.raises(BlockError, match="clock row 0 .* needs 71 sites, 1 more than the row's 70"):
-            stack.build("hybrid", macros)
+        with pytest.raises(BlockError, match="clock row 0 needs 14 sites in its right stretch, 1 more than its 13"):
+            stack.build("hybrid", macros, clock_rows=rows)
     else:
-        built = stack.build("hybrid", macros)
-        assert [slot.instance.cell for slot in built.rows[0].slots][-1] == "tap"
-    report(f"clock row {70 + over} sites of 70: {'refused' if over else 'placed'}")
+        stack.build("hybrid", macros, clock_rows=rows)
 
 
-@pytest.mark.parametrize("arrangement, rows", [("hybrid", (("icg_a", "icg_b", "tap", "icg_sum"),
-                                                           ("clock_inv", "result_inv", "carry_tie"))),
-                                               ("sixteen", (("icg_a", "icg_b", "tap", "icg_sum", "clock_inv",
-                                                             "result_inv", "carry_tie"),))])
+@pytest.mark.parametrize("arrangement", stack.ARRANGEMENTS)
+def test_taps_stand_in_the_same_three_columns_in_every_row(arrangement):
+    built = stack.build(arrangement, library())
+    columns = {tuple(slot.site for slot in row.slots if slot.instance.cell == "tap") for row in built.rows}
+    assert columns == {(0, 55, 69)}
+
+
+@pytest.mark.parametrize("arrangement, rows", [("hybrid", ((("icg_a", "icg_b"), ()), (("icg_sum",), ()))),
+                                               ("sixteen", ((("icg_a", "icg_b", "icg_sum"), ()),))])
 def test_double_cell_on_an_FS_row_is_refused(arrangement, rows):
     with pytest.raises(BlockError, match="lower half on row .*, an FS row"):
         stack.build(arrangement, library(), clock_rows=rows)
-
-
-def test_cell_too_far_from_a_tap_is_refused():
-    rows = (("icg_a", "icg_b", "icg_sum", "clock_inv", "result_inv", "carry_tie"),)
-    with pytest.raises(BlockError, match="icg_sum reaches 15.64 um from the nearest tap"):
-        stack.build("hybrid", library(tie=14), clock_rows=rows)
 
 
 def test_cell_at_15_um_from_a_tap_passes():
@@ -183,3 +186,16 @@ def test_written_netlist_names_every_port_once(tmp_path):
     assert "module monopitch_adder32 (CLK, EN_A, EN_B, EN_SUM, A, B, SUM, COUT);" in text
     assert text.count("icg_1 ") == 3
     assert "tap " not in text and "fill_" not in text
+
+
+def test_fa_1_is_centred_in_its_slot_with_its_cin_over_the_dbfa_1_cout_below():
+    built = stack.build("hybrid", library())
+    top = next(row for row in built.rows if row.index == built.bit_rows[31])
+    below = next(row for row in built.rows if row.index == built.bit_rows[29])
+    fa = next(slot for slot in top.slots if slot.instance.cell == "fa_1")
+    dbfa = next(slot for slot in below.slots if slot.instance.cell == "dbfa_1")
+    assert fa.site - dbfa.site == 5
+    # fa_1's CIN is on its site 14 and dbfa_1's COUT on its site 19
+    assert fa.site + 14 == dbfa.site + 19
+    cells = [slot.instance.cell for slot in top.slots]
+    assert cells.count("fill_1") == 2 and cells.count("fill_2") == 4

@@ -12,13 +12,15 @@ TAP_REACH = 15000
 ARRANGEMENTS = ("hybrid", "sixteen")
 ADDERS = ("dbfa_1", "fa_1")
 
-# Clock cells by row, bottom up; TAP marks an inner tap. A row also starts and ends with a tap.
+# Every row has taps in the same three columns, at both ends and between the adder and the result latch,
+# so that the power straps land on tap columns clear of every pin. A clock row lists the cells of its left
+# stretch (under the operand latches and the adder) and of its right stretch (under the result latch).
 # The hybrid has one clock row and sixteen has two, so that every dbfa_1 lower half sits on an N row.
 CLOCK_ROWS = {
-    "hybrid": (("icg_a", "icg_b", TAP, "icg_sum", "clock_inv", "result_inv", "carry_tie"),),
-    "sixteen": (("icg_a", "icg_b", TAP, "carry_tie"), ("icg_sum", "clock_inv", "result_inv")),
+    "hybrid": ((("icg_a", "icg_b", "icg_sum", "clock_inv", "result_inv"), ("carry_tie",)),),
+    "sixteen": ((("icg_a", "icg_b", "carry_tie"), ()), (("icg_sum", "clock_inv", "result_inv"), ())),
 }
-TOP_ROW = ("cout_latch",)
+TOP_ROW = ((), ("cout_latch",))
 
 
 @dataclass
@@ -149,30 +151,36 @@ class RowFiller:
         self.fill(self.width - self.site)
 
 
-def row_width(macros):
-    """Sites of a bit row: three taps, two operand latches, the wider adder and the result latch."""
-    names = (TAP, "dlxtp_1", "dlxtn_1", *ADDERS)
-    for name in names:
+def stretches(macros):
+    """Sites of the left stretch (two operand latches and the wider adder) and the right one (a result latch)."""
+    for name in (TAP, "dlxtp_1", "dlxtn_1", *ADDERS):
         if name not in macros:
             raise BlockError(f"unknown cell {name}: no abstract was given for it")
-    return 3 * macros[TAP].sites + 2 * macros["dlxtp_1"].sites + macros["dlxtn_1"].sites + \
-        max(macros[name].sites for name in ADDERS)
+    return 2 * macros["dlxtp_1"].sites + max(macros[name].sites for name in ADDERS), macros["dlxtn_1"].sites
 
 
-def clock_row(macros, index, names, clocks, width):
-    """One clock row: a tap, the listed cells with their inner taps, a tap, then fill."""
-    row = Row(index, "clock")
-    filler = RowFiller(macros, row, width)
+def row_width(macros):
+    """Sites of every row: three taps and both stretches."""
+    return 3 * macros[TAP].sites + sum(stretches(macros))
+
+
+def cell_row(macros, index, kind, cells, sides):
+    """A row of listed cells in its two stretches, each filled up, with taps in the three tap columns."""
+    row = Row(index, kind)
+    filler = RowFiller(macros, row, row_width(macros))
     filler.tap()
-    for name in names:
-        if name == TAP:
-            filler.tap()
-        elif name in clocks:
-            filler.add(clocks[name])
-        else:
-            raise BlockError(f"unknown cell {name} in clock row {index}")
-    filler.tap()
-    filler.finish(f"clock row {index}")
+    for side, names, width in zip(("left", "right"), sides, stretches(macros)):
+        start = filler.site
+        for name in names:
+            if name not in cells:
+                raise BlockError(f"unknown cell {name} in {kind} row {index}")
+            filler.add(cells[name])
+        used = filler.site - start
+        if used > width:
+            raise BlockError(f"{kind} row {index} needs {used} sites in its {side} stretch, "
+                             f"{used - width} more than its {width}")
+        filler.fill(width - used)
+        filler.tap()
     return row
 
 
@@ -181,9 +189,10 @@ def build(arrangement, macros, clock_rows=None, top_row=TOP_ROW):
     plan = stages(arrangement)
     clock_rows = CLOCK_ROWS[arrangement] if clock_rows is None else clock_rows
     width = row_width(macros)
-    adder_slot = max(macros[name].sites for name in ADDERS)
+    left = stretches(macros)[0]
     clocks = clock_instances()
-    rows = [clock_row(macros, index, names, clocks, width) for index, names in enumerate(clock_rows)]
+    rows = [cell_row(macros, index, "clock", clocks, sides) for index, sides in enumerate(clock_rows)]
+    instances = [clocks[name] for sides in clock_rows for names in sides for name in names]
     base = len(rows)
     bit_rows = {bit: base + bit for bit in range(BITS)}
 
@@ -193,7 +202,6 @@ def build(arrangement, macros, clock_rows=None, top_row=TOP_ROW):
         instance = adder_instance(cell, bits)
         for position, bit in enumerate(bits):
             adders[bit] = (instance, position)
-    instances = [clocks[name] for names in clock_rows for name in names if name != TAP]
     for bit in range(BITS):
         row = Row(bit_rows[bit], "bit")
         filler = RowFiller(macros, row, width)
@@ -202,7 +210,11 @@ def build(arrangement, macros, clock_rows=None, top_row=TOP_ROW):
         filler.add(operand_a)
         filler.add(operand_b)
         adder, position = adders[bit]
-        adder_sites = filler.sites_of(adder.cell)
+
+        # Centre a narrower adder in its slot, which puts fa_1's CIN (its site 14) over dbfa_1's COUT
+        # (its site 19) at bit 31, so that the carry climbs straight up.
+        margin = (left - 2 * macros["dlxtp_1"].sites - macros[adder.cell].sites) // 2
+        filler.fill(margin)
         if position == 0:
             filler.add(adder)
             instances.append(adder)
@@ -210,8 +222,8 @@ def build(arrangement, macros, clock_rows=None, top_row=TOP_ROW):
                 raise BlockError(f"{arrangement}: {adder.name} ({adder.cell}) has its lower half on row "
                                  f"{row.index}, an FS row; a double-height cell needs an N row below an FS row")
         else:
-            filler.add(adder, upper=True, sites=adder_sites)
-        filler.fill(adder_slot - adder_sites)
+            filler.add(adder, upper=True)
+        filler.fill(left - (filler.site - macros[TAP].sites))
         filler.tap()
         filler.add(result)
         filler.tap()
@@ -220,15 +232,8 @@ def build(arrangement, macros, clock_rows=None, top_row=TOP_ROW):
         rows.append(row)
 
     # the carry-out latch above bit 31
-    top = Row(len(rows), "top")
-    filler = RowFiller(macros, top, width)
-    filler.tap()
-    for name in top_row:
-        filler.add(clocks[name])
-        instances.append(clocks[name])
-    filler.tap()
-    filler.finish("top row")
-    rows.append(top)
+    rows.append(cell_row(macros, len(rows), "top", clocks, top_row))
+    instances += [clocks[name] for names in top_row for name in names]
 
     for row in rows:
         check_taps(row)
