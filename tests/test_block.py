@@ -108,7 +108,7 @@ def test_bad_abstract_is_refused(case, message):
 
 @pytest.mark.parametrize("over", [0, 1])
 def test_clock_stretch_that_fits_exactly_passes_and_one_site_over_fails(over):
-    rows = ((("icg_a", "icg_b", "icg_sum", "clock_inv", "carry_tie"), ("result_inv",)),)
+    rows = ((("icg_a", "icg_b", "icg_sum", "clock_inv", "carry_tie"), stack.RESULT_INVERTERS),)
     macros = library(tie=3 + over)
     assert 3 * 16 + 3 + 3 + over == stack.stretches(macros)[0] + over == 54 + over
     if over:
@@ -118,18 +118,20 @@ def test_clock_stretch_that_fits_exactly_passes_and_one_site_over_fails(over):
         built = stack.build("hybrid", macros, clock_rows=rows)
         cells = [slot.instance.cell for slot in built.rows[0].slots]
         assert cells[:7] == ["tap", "icg_1", "icg_1", "icg_1", "inv_1", "tie", "tap"]
+        assert cells[7:] == ["inv_1"] * 4 + ["fill_1", "tap"]
     report(f"left stretch {54 + over} sites of 54: {'refused' if over else 'placed'}")
 
 
 @pytest.mark.parametrize("over", [0, 1])
 def test_right_stretch_that_fits_exactly_passes_and_one_site_over_fails(over):
-    rows = ((("icg_a", "icg_b", "icg_sum"), ("clock_inv", "result_inv", "carry_tie")),)
-    macros = library(tie=7 + over)
+    rows = ((("icg_a", "icg_b", "icg_sum", "clock_inv"), (*stack.RESULT_INVERTERS[:3], "carry_tie")),
+            ((stack.RESULT_INVERTERS[3],), ()))
+    macros = library(tie=4 + over)
     if over:
         with pytest.raises(BlockError, match="clock row 0 needs 14 sites in its right stretch, 1 more than its 13"):
-            stack.build("hybrid", macros, clock_rows=rows)
+            stack.build("sixteen", macros, clock_rows=rows)
     else:
-        stack.build("hybrid", macros, clock_rows=rows)
+        stack.build("sixteen", macros, clock_rows=rows)
 
 
 @pytest.mark.parametrize("arrangement", stack.ARRANGEMENTS)
@@ -139,8 +141,10 @@ def test_taps_stand_in_the_same_three_columns_in_every_row(arrangement):
     assert columns == {(0, 55, 69)}
 
 
-@pytest.mark.parametrize("arrangement, rows", [("hybrid", ((("icg_a", "icg_b"), ()), (("icg_sum",), ()))),
-                                               ("sixteen", ((("icg_a", "icg_b", "icg_sum"), ()),))])
+@pytest.mark.parametrize("arrangement, rows", [("hybrid", ((("icg_a", "icg_b", "carry_tie"), ()),
+                                                           (("icg_sum", "clock_inv"), stack.RESULT_INVERTERS))),
+                                               ("sixteen", ((("icg_a", "icg_b", "icg_sum", "clock_inv", "carry_tie"),
+                                                             stack.RESULT_INVERTERS),))])
 def test_double_cell_on_an_FS_row_is_refused(arrangement, rows):
     with pytest.raises(BlockError, match="lower half on row .*, an FS row"):
         stack.build(arrangement, library(), clock_rows=rows)
@@ -152,10 +156,47 @@ def test_cell_at_15_um_from_a_tap_passes():
     filler.tap()
     filler.add(stack.Instance("wide", "dlxtp_1"), sites=32)
     stack.check_taps(row)
-    report("32 sites (14.72 um) beside a tap pass")
+    report("32 sites beside a tap, 14.95 um from its centre, pass")
     row.slots[-1].sites += 1
+    with pytest.raises(BlockError, match="wide reaches 15.41 um"):
+        stack.check_taps(row)
+
+
+def test_reach_between_two_taps_is_measured_at_their_midpoint():
+    row = stack.Row(0, "clock")
+    filler = stack.RowFiller(library(), row, 80)
+    filler.tap()
+    filler.add(stack.Instance("wide", "dlxtp_1"), sites=65)
+    filler.tap()
     with pytest.raises(BlockError, match="wide reaches 15.18 um"):
         stack.check_taps(row)
+    row.slots[1].sites = 64
+    row.slots[2].site = 65
+    stack.check_taps(row)
+    report("taps 64 sites apart pass, 65 sites apart are refused")
+
+
+def test_plan_two_tap_row_is_refused():
+    row = stack.Row(0, "bit")
+    filler = stack.RowFiller(library(), row, 80)
+    filler.tap()
+    for cell in ("dlxtp_1", "dlxtp_1", "dbfa_1", "dlxtn_1"):
+        filler.add(stack.Instance(cell, cell))
+    filler.tap()
+    with pytest.raises(BlockError, match="reaches 15.64 um"):
+        stack.check_taps(row)
+
+
+def test_clock_cell_left_out_is_refused():
+    rows = ((("icg_a", "icg_b", "icg_sum", "clock_inv"), stack.RESULT_INVERTERS),)
+    with pytest.raises(BlockError, match="carry_tie is placed 0 times, needs exactly once"):
+        stack.build("hybrid", library(), clock_rows=rows)
+
+
+def test_clock_cell_placed_twice_is_refused():
+    rows = ((("icg_a", "icg_b", "icg_sum", "clock_inv", "carry_tie"), stack.RESULT_INVERTERS),)
+    with pytest.raises(BlockError, match="icg_a is placed 2 times"):
+        stack.build("hybrid", library(), clock_rows=rows, top_row=(("icg_a",), ("cout_latch",)))
 
 
 # written views

@@ -12,13 +12,17 @@ TAP_REACH = 15000
 ARRANGEMENTS = ("hybrid", "sixteen")
 ADDERS = ("dbfa_1", "fa_1")
 
+# Four inv_1 in parallel drive the 33 GATE_N pins of the result bank, because one inv_1 closed the bank too
+# late at ff_n40C_1v95 and lost the stored sum to the fastest operand-to-SUM path.
+RESULT_INVERTERS = tuple(f"result_inv{number}" for number in range(4))
+
 # Every row has taps in the same three columns, at both ends and between the adder and the result latch,
 # so that the power straps land on tap columns clear of every pin. A clock row lists the cells of its left
 # stretch (under the operand latches and the adder) and of its right stretch (under the result latch).
 # The hybrid has one clock row and sixteen has two, so that every dbfa_1 lower half sits on an N row.
 CLOCK_ROWS = {
-    "hybrid": ((("icg_a", "icg_b", "icg_sum", "clock_inv", "result_inv"), ("carry_tie",)),),
-    "sixteen": ((("icg_a", "icg_b", "carry_tie"), ()), (("icg_sum", "clock_inv", "result_inv"), ())),
+    "hybrid": ((("icg_a", "icg_b", "icg_sum", "clock_inv", "carry_tie"), RESULT_INVERTERS),),
+    "sixteen": ((("icg_a", "icg_b", "carry_tie"), ()), (("icg_sum", "clock_inv"), RESULT_INVERTERS)),
 }
 TOP_ROW = ((), ("cout_latch",))
 
@@ -82,9 +86,9 @@ def clock_instances():
         "icg_b": Instance("icg_b", "icg_1", {"CLK": "CLK", "GATE": "EN_B", "GCLK": "gclk_b"}),
         "clock_inv": Instance("clock_inv", "inv_1", {"A": "CLK", "Y": "clk_n"}),
         "icg_sum": Instance("icg_sum", "icg_1", {"CLK": "clk_n", "GATE": "EN_SUM", "GCLK": "gclk_sum"}),
-        "result_inv": Instance("result_inv", "inv_1", {"A": "gclk_sum", "Y": "gclk_sum_n"}),
         "carry_tie": Instance("carry_tie", "tie", {"LO": "carry_in"}),
         "cout_latch": Instance("cout_latch", "dlxtn_1", {"D": f"c[{BITS}]", "GATE_N": "gclk_sum_n", "Q": "COUT"}),
+        **{name: Instance(name, "inv_1", {"A": "gclk_sum", "Y": "gclk_sum_n"}) for name in RESULT_INVERTERS},
     }
 
 
@@ -235,6 +239,12 @@ def build(arrangement, macros, clock_rows=None, top_row=TOP_ROW):
     rows.append(cell_row(macros, len(rows), "top", clocks, top_row))
     instances += [clocks[name] for names in top_row for name in names]
 
+    # Refuse rows that leave a clock cell out or place one twice.
+    listed = [name for sides in (*clock_rows, top_row) for names in sides for name in names]
+    for name in clocks:
+        if listed.count(name) != 1:
+            raise BlockError(f"{arrangement}: {name} is placed {listed.count(name)} times, needs exactly once")
+
     for row in rows:
         check_taps(row)
     for row in rows:
@@ -245,15 +255,22 @@ def build(arrangement, macros, clock_rows=None, top_row=TOP_ROW):
 
 
 def check_taps(row):
-    """Refuse a row in which any cell with devices lies further than 15 um from a tap."""
-    taps = [(slot.site, slot.site + slot.sites) for slot in row.slots if slot.instance.cell == TAP]
-    if not taps:
+    """Refuse a row in which any point of a cell with devices lies further than 15 um from a tap's centre.
+
+    The reach is measured from the tap's centre, which lies within its diffusion, so it errs long. Within a
+    cell the farthest point is one of its ends or the midpoint between two neighbouring taps.
+    """
+    centres = sorted((2 * slot.site + slot.sites) * tp.SITE_WIDTH / 2 for slot in row.slots
+                     if slot.instance.cell == TAP)
+    if not centres:
         raise BlockError(f"row {row.index} has no tap")
+    midpoints = [(left + right) / 2 for left, right in zip(centres, centres[1:])]
     for slot in row.slots:
         if slot.instance.cell in (TAP, *FILLS):
             continue
-        reach = max(min(max(left - site, site - right, 0) for left, right in taps)
-                    for site in range(slot.site, slot.site + slot.sites + 1)) * tp.SITE_WIDTH
+        start, end = slot.site * tp.SITE_WIDTH, (slot.site + slot.sites) * tp.SITE_WIDTH
+        points = [start, end] + [point for point in midpoints if start < point < end]
+        reach = max(min(abs(point - centre) for centre in centres) for point in points)
         if reach > TAP_REACH:
             raise BlockError(f"row {row.index}: {slot.instance.name} reaches {reach / 1000:.2f} um "
                              f"from the nearest tap, more than {TAP_REACH / 1000:.0f} um")

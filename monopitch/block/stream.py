@@ -24,10 +24,32 @@ def environment(name):
 
 
 def existing(path, what):
-    path = Path(path)
+    """The absolute path of an existing file, because KLayout resolves relative ones from the DEF's folder."""
+    path = Path(path).resolve()
     if not path.is_file():
         raise StreamError(f"no {what} {path}")
     return str(path)
+
+
+def macros(lef_files):
+    names = set()
+    for path in lef_files:
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if len(words) >= 2 and words[0] == "MACRO":
+                names.add(words[1])
+    return names
+
+
+def shapes(layout, cell):
+    """Shape count of a cell by GDS layer, through its hierarchy."""
+    counts = {}
+    for index in layout.layer_indexes():
+        count = sum(1 for _ in cell.begin_shapes_rec(index).each())
+        if count:
+            info = layout.get_info(index)
+            counts[(info.layer, info.datatype)] = counts.get((info.layer, info.datatype), 0) + count
+    return counts
 
 
 def stream(def_path, lef_files, gds_files, out):
@@ -45,21 +67,30 @@ def stream(def_path, lef_files, gds_files, out):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise StreamError(f"{def_path}: {len(tops)} top cells after reading")
-
-    # Refuse a block in which any placed cell came from its abstract rather than its layout.
-    drawn = set()
-    for path in gds_files:
-        cells = db.Layout()
-        cells.read(path)
-        drawn.update(cell.name for cell in cells.each_cell())
     top = tops[0]
+
+    # Refuse a block in which any placed cell is not its own layout, shape for shape; vias are not cells.
+    drawn = db.Layout()
+    for path in gds_files:
+        drawn.read(existing(path, "cell GDS"))
+    library = macros(lef_files)
     placed = {layout.cell(instance.cell_index).name for instance in top.each_inst()}
-    missing = sorted(name for name in placed if name.split("$")[0] not in drawn)
-    if missing:
-        raise StreamError(f"no layout for {' '.join(missing)}")
+    kinds = 0
+    for name in sorted(placed):
+        base = name.split("$")[0]
+        if base not in library:
+            continue
+        kinds += 1
+        source = drawn.cell(base)
+        if source is None:
+            raise StreamError(f"no layout for {base}")
+        if shapes(layout, layout.cell(name)) != shapes(drawn, source):
+            raise StreamError(f"{base} in the block differs from its layout")
+    if kinds == 0:
+        raise StreamError(f"{def_path}: no placed cell of the library")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    return top.name, len(placed), top.bbox()
+    return top.name, kinds, top.bbox()
 
 
 def main(argv=None):
