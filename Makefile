@@ -31,6 +31,7 @@ views: venv
 extract: views
 	signoff extract $(CONFIG) $(CELLS)
 	signoff extract $(KIT_CONFIG) $(KIT_CELLS)
+	mkdir -p build/stamps && touch build/stamps/extract
 
 # generate, route and stream both arrangements of the slice stack
 ARRANGEMENTS := hybrid sixteen
@@ -40,6 +41,7 @@ BLOCK_GDS := $(CELLS:%=build/gds/%.gds)
 .PHONY: block block-one block-picture
 block: views
 	for arrangement in $(ARRANGEMENTS); do $(MAKE) --no-print-directory block-one ARRANGEMENT=$$arrangement || exit 1; done
+	mkdir -p build/stamps && touch build/stamps/block
 
 block-one:
 	$(PY) -m monopitch.block --arrangement $(ARRANGEMENT)
@@ -71,7 +73,13 @@ unit: venv
 signoff: extract
 	signoff run $(CONFIG)
 
-test: extract block
+# Build what the tests need only when it is missing, so that `make test` after `make` builds nothing twice.
+build/stamps/extract:
+	$(MAKE) --no-print-directory extract
+build/stamps/block:
+	$(MAKE) --no-print-directory block
+
+test: build/stamps/extract build/stamps/block
 	$(MAKE) icarus
 	for arrangement in $(ARRANGEMENTS); do $(MAKE) --no-print-directory icarus-block ARRANGEMENT=$$arrangement || exit 1; done
 	$(PY) -m pytest -v -n $(JOBS) --dist worksteal --durations=10 tests
