@@ -54,8 +54,6 @@ def test_absolute_paths_keep_the_cell_layouts(tap_views):
     assert count == shapes_of(tap_views / "build/gds/tap.gds", "tap")
 
 
-@pytest.mark.xfail(strict=True, reason="KLayout resolves relative LEF and GDS paths from the DEF's folder, so every "
-                                       "macro becomes an empty dummy, and the name check in stream() still passes")
 def test_relative_paths_keep_the_cell_layouts(tap_views, monkeypatch):
     place(tap_views, "one_tap.def")
     monkeypatch.chdir(tap_views)
@@ -66,8 +64,6 @@ def test_relative_paths_keep_the_cell_layouts(tap_views, monkeypatch):
     assert count > 0
 
 
-@pytest.mark.xfail(strict=True, reason="the DEF's vias come in as cells of the top cell, and stream() refuses them "
-                                       "as placed cells without a layout, so every block with a power grid is refused")
 def test_power_grid_via_is_not_refused(tap_views):
     block = place(tap_views, "one_tap_grid.def")
     out = tap_views / "block" / "one_tap_grid.gds"
