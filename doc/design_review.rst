@@ -531,3 +531,98 @@ new code and showed faults K3 to K11 with failing cases, each mended here.
      - The fixture holds a ``generator`` key, which the reader requires.
      - tests/test_kit_figures.py::test_a_garbled_fixture_fails
      - Closed.
+
+Review of the slice stack
+-------------------------
+
+Building the 32-bit slice stack changed the plan in a few places. Each bit row
+holds a third tap between the adder and the result latch, the taps stand in
+the same three columns of every row with the met4 straps over them, the 33rd
+result latch (COUT) sits in a top row above bit 31, the result bank's clock
+runs through a clock inverter, icg_1 and four inv_1 in parallel, and the
+sign-off configuration is named ``monopitch-$arrangement``. One reviewer who
+had no part in the change read the requirements and the changed plan, ran the
+generator, OpenROAD, Icarus and ngspice on the unrouted block (inv_1 and tie
+were not drawn yet, so stand-ins were used), and showed the faults below with
+failing cases. The probes are in benches/review4, with their commands and
+results in its README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 22 22 16 16
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - One inv_1 on the 33 GATE_N pins closes the result bank too late at ff.
+     - blocker
+     - ``benches/review4/race.py --corner ff_n40C_1v95 --falling --period 10 --tau 0``: the result latch of bit 0 held 1.95 V before the rising CLK and ended at 23 uV, because SUM[0] crossed half supply at 1,434 ps and gclk_sum_n only at 1,809 ps. The latches' clock pins read 5.2 to 5.7 fF each (``pincap.py``), against 1.95 to 2.0 fF for the kit's latches, so the earlier review's 846 ps of margin (kit cells, 1.635 fF per latch) does not hold. The same deck with four fingers on each side of the inverter kept the value with the closing 300 ps late.
+     - Four inv_1 in parallel drive gclk_sum_n, placed under the result latches' column, until inv_4 exists.
+     - tests/test_block.py (four inv_1 on gclk_sum_n in both arrangements); the race simulation itself is not built.
+     - Open until the race simulation runs at the three corners (``release:check:result_race``).
+   * - S2
+     - The second CI run fails ``routed`` for the sixteen block.
+     - major
+     - ``signoff run signoff/monopitch.toml -D arrangement=sixteen --only routed`` on a placeholder ODB reported ``fail uses/fa_1: monopitch_adder32 has no instance of it``, because ``routed`` asks every cell of ``[library]`` in the block, and sixteen holds no fa_1 by design.
+     - The item stands as a 'tool:' row narrowed to the sixteen variant, and the generator's test that sixteen holds every row cell but fa_1 stands in for it.
+     - tests/test_block.py::test_sixteen_uses_sixteen_dbfa_1 and CI's second signoff run.
+     - Open (``monopitch-sixteen:routed:uses/fa_1``).
+   * - S3
+     - The GDS stream refused every block with a power grid and lost the cells' layouts on relative paths.
+     - blocker
+     - The DEF's vias came in as cells and were refused as cells without a layout, and KLayout resolved relative LEF and GDS paths from the DEF's folder, so every macro became an empty dummy while the name check passed.
+     - Every path is made absolute, only the library's macros are checked, and each placed cell must equal its GDS shape for shape on every layer.
+     - tests/test_review4_stream.py
+     - Closed.
+   * - S4
+     - ``make test`` rebuilt all that ``make`` had built.
+     - major
+     - ``make -n test`` after ``make`` listed the views, both extractions and both routes again.
+     - ``make test`` builds the extraction and the blocks only when their stamps under build/stamps are missing.
+     - The step times that .ci/run prints.
+     - Closed.
+   * - S5
+     - Every dbfa_1 carry jumper crossed a rail under a strap's via stack.
+     - minor
+     - ``carry_under_strap.py`` found 14 of 14 junctions of the hybrid and 15 of 15 of sixteen at x = 25.99 um, under the VGND strap at 24.5 to 26.1 um. Reasoned, not routed.
+     - The met4 straps sit over the tap columns, which hold no signal pin.
+     - flow/route.tcl prints the strap columns; the routing run.
+     - Closed for the straps.
+   * - S6
+     - The hybrid's bit-0 carry needs a long wire.
+     - minor
+     - fa_1's COUT is 8.74 um left of dbfa_1's CIN above it, where the plan asks for one met2 jumper. Reasoned from the LEFs.
+     - fa_1 is centred in its slot, which puts its CIN over dbfa_1's COUT at bit 31. At bit 0 the router joins COUT to the CIN above with a longer wire, because no offset within the slot closes that gap.
+     - tests/test_block.py::test_fa_1_is_centred_in_its_slot_with_its_cin_over_the_dbfa_1_cout_below
+     - Open at bit 0 (finding 14). Moving fa_1's COUT pin is cell work.
+   * - S7
+     - The tap reach was measured short.
+     - minor
+     - The plan's two-tap row was reported at 15.18 um instead of 15.41 um, because the reach was sampled at site edges and from the tap's outline.
+     - The reach is measured exactly, at cell ends and midpoints between taps, from the tap's centre.
+     - tests/test_review4_stack.py and tests/test_block.py::test_reach_between_two_taps_is_measured_at_their_midpoint
+     - Closed.
+   * - S8
+     - The generator placed clock rows that left a clock cell out.
+     - minor
+     - A row list without the tie was accepted and left carry_in undriven.
+     - The generator refuses unless every clock cell is placed exactly once.
+     - tests/test_review4_stack.py::test_clock_rows_without_the_tie_are_refused and tests/test_block.py
+     - Closed.
+   * - S9
+     - The cell lists left out inv_1, tie and the fills.
+     - minor
+     - The Makefile's lists and signoff's ``library.cells`` omitted the four cells that route.tcl reads.
+     - The four cells were drawn and added to every list.
+     - ``routed``, which asks every listed cell in the hybrid block.
+     - Closed.
+
+The reviewer found no fault in the block testbench, which caught nine clock and
+carry-in faults planted in generated netlists of both arrangements
+(``clock_faults.sh``) with 260 to 2,716 mismatches each. With zero-delay models
+it cannot see the race of finding S1, which only the race simulation guards.

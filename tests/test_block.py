@@ -240,3 +240,14 @@ def test_fa_1_is_centred_in_its_slot_with_its_cin_over_the_dbfa_1_cout_below():
     assert fa.site + 14 == dbfa.site + 19
     cells = [slot.instance.cell for slot in top.slots]
     assert cells.count("fill_1") == 2 and cells.count("fill_2") == 4
+
+
+@pytest.mark.parametrize("arrangement", stack.ARRANGEMENTS)
+def test_four_inv_1_drive_the_result_clock(arrangement):
+    built = stack.build(arrangement, library())
+    drivers = [instance for instance in built.instances if instance.pins.get("Y") == "gclk_sum_n"]
+    loads = [instance for instance in built.instances if instance.pins.get("GATE_N") == "gclk_sum_n"]
+    assert [instance.cell for instance in drivers] == ["inv_1"] * 4
+    assert all(instance.pins["A"] == "gclk_sum" for instance in drivers)
+    assert len(loads) == 33
+    report(f"{arrangement}: {len(drivers)} inv_1 drive {len(loads)} GATE_N pins")
