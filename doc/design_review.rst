@@ -570,7 +570,7 @@ results in its README.
      - major
      - ``signoff run signoff/monopitch.toml -D arrangement=sixteen --only routed`` on a placeholder ODB reported ``fail uses/fa_1: monopitch_adder32 has no instance of it``, because ``routed`` asks every cell of ``[library]`` in the block, and sixteen holds no fa_1 by design.
      - The item stands as a 'tool:' row narrowed to the sixteen variant, and the generator's test that sixteen holds every row cell but fa_1 stands in for it.
-     - tests/test_block.py::test_sixteen_uses_sixteen_dbfa_1 and CI's second signoff run.
+     - tests/test_block.py::test_sixteen_uses_sixteen_dbfa_1_and_every_row_cell_but_fa_1 and CI's second signoff run.
      - Open (``monopitch-sixteen:routed:uses/fa_1``).
    * - S3
      - The GDS stream refused every block with a power grid and lost the cells' layouts on relative paths.

@@ -54,10 +54,11 @@ def test_hybrid_uses_fa_1_at_both_ends_and_fifteen_dbfa_1():
     assert {instance.cell for instance in built.instances} >= {"fill_1", "fill_2", "tap", "inv_1", "tie", "icg_1"}
 
 
-def test_sixteen_uses_sixteen_dbfa_1():
+def test_sixteen_uses_sixteen_dbfa_1_and_every_row_cell_but_fa_1():
     built = stack.build("sixteen", library())
     cells = [instance.cell for instance in built.instances if instance.cell in stack.ADDERS]
     assert cells == ["dbfa_1"] * 16
+    assert {instance.cell for instance in built.instances} == set(SIZES) - {"fa_1"}
 
 
 @pytest.mark.parametrize("arrangement", stack.ARRANGEMENTS)
