@@ -150,3 +150,21 @@ each enable changed in both clock phases and near both edges (1, 2.5 and 4 ns
 after an edge in a 10 ns period), A loaded while B is held and the reverse, and
 2,000 operand pairs from a fixed seed. tb/run_block_bench.py demands the closing
 line ``2716 cycles compared, 0 mismatches``.
+
+A planted fault checks the bench at block level. tests/faults/latch_phase_inverted_block.patch
+feeds the A bank's clock gate the inverted clock in the generator, so the A
+latches are transparent while CLK is low. signoff's ``faults`` check applies it
+to a copy and demands that ``make icarus-block ARRANGEMENT=hybrid`` fails with
+mismatches. Applied by hand, 2,710 of the 2,716 cycles mismatched.
+
+Result clock
+------------
+
+The result bank closes on the rising CLK that opens the operand banks, so the
+fastest operand-to-SUM path races the closing of the result latches. Their 33
+GATE_N pins load the result clock with about 5.5 fF each, so four inv_1 in
+parallel drive it, placed under the result latches' column. In the design
+review's probe at ff_n40C_1v95 (Review of the slice stack, finding S1), a single
+inv_1 let the result latch of bit 0 lose its value, and a driver of four times
+its width kept it with the closing 300 ps late. The race simulation on the
+routed parasitics at the three signoff corners is not built yet.
