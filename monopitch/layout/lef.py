@@ -71,8 +71,7 @@ def abstract(gds, schematic, name=None):
                 raise LefError(f"{name}: label {text} on {metal} names no port of the schematic")
             if text not in cdl.SUPPLIES and (position.x - tp.VERTICAL_TRACK_OFFSET) % tp.VERTICAL_TRACK_PITCH:
                 raise LefError(f"{name}: pin {text} is labelled at x = {um(position.x)}, off the vertical tracks")
-            hit = db.Region([polygon for polygon in shapes.each() if polygon.inside(position) or
-                             polygon.bbox().contains(position)])
+            hit = db.Region([polygon for polygon in shapes.each() if polygon.inside(position)])
             if hit.is_empty():
                 raise LefError(f"{name}: label {text} on {metal} lies on no pin shape")
             pins.setdefault(text, {}).setdefault(metal, db.Region())
