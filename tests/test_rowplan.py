@@ -1,5 +1,6 @@
 """Row plans and the grid router."""
 
+import klayout.db as db
 import pytest
 
 from monopitch.layout import rowplan as rp
@@ -177,3 +178,92 @@ def test_preferred_landing_is_taken(wanted):
     report(f"A preferred at x = {xs[wanted]}: met1 from {box.left} to {box.right}")
     assert box.left < xs[wanted] < box.right
     assert box.left > xs[wanted] - rp.PITCH
+
+
+# access contacts of pins
+def pin_row():
+    canvas = Canvas("plan", sites=8)
+    canvas.row_template()
+    row = rp.Row("row", ["A", "B"], [], start=500)
+    return canvas, row
+
+
+@pytest.mark.parametrize("side, west, east", [("east", 690 - rp.LANDING_X, 690 + rp.ESCAPE),
+                                              ("west", 690 - rp.ESCAPE, 690 + rp.LANDING_X)])
+def test_access_holds_the_landing_and_its_escape(side, west, east):
+    canvas, row = pin_row()
+    drawing = rp.Drawing(canvas, [row])
+    rp.reserve_access(drawing, {"row": row}, [("row", "A", 500, 690, "pad", ((3, side),))])
+    boxes = [box for layer, box, net in drawing.fixed if net == "A" and layer == 1]
+    report(f"access of A on track 3 to the {side}: {boxes}")
+    assert (690 - rp.LANDING_X, 1190 - rp.LANDING_Y, 690 + rp.LANDING_X, 1190 + rp.LANDING_Y) in boxes
+    assert (west, 1190 - rp.LANE_HALF, east, 1190 + rp.LANE_HALF) in boxes
+
+
+def test_access_in_a_flipped_row_keeps_its_track():
+    canvas, row = pin_row()
+    row.flipped, row.base = True, tp.ROW_HEIGHT
+    drawing = rp.Drawing(canvas, [row])
+    rp.reserve_access(drawing, {"row": row}, [("row", "A", 500, 690, "n", ((1, "west"),))])
+    heights = {(box[1] + box[3]) // 2 for _, box, _ in drawing.fixed}
+    report(f"track 1 of a flipped upper row: centre heights {heights}")
+    assert heights == {2 * tp.ROW_HEIGHT - 510}
+
+
+@pytest.mark.parametrize("item", [(6, "east"), (3, "north"), (0, "west"), "row", (3,)])
+def test_access_on_no_free_track_or_side_is_refused(item):
+    canvas, row = pin_row()
+    drawing = rp.Drawing(canvas, [row])
+    with pytest.raises(rp.PlanError, match="names no free track and side") as error:
+        rp.reserve_access(drawing, {"row": row}, [("row", "A", 500, 690, "pad", (item,))])
+    report(f"access {item}: {error.value}")
+
+
+@pytest.mark.parametrize("track, bottom, top", [(2, 765, 1195), (3, 865, 1275), (4, 865, 1615)])
+def test_pin_covers_the_contact_of_its_access_track(track, bottom, top):
+    canvas, row = pin_row()
+    rp.draw_pins(canvas, {"row": row}, {}, [("row", "A", 500, 690, "pad", ((track, "east"),))])
+    pin = db.Region(canvas.cell.begin_shapes_rec(canvas.layer("li1.pin"))).bbox()
+    report(f"pin of A with access on track {track}: li1.pin from {pin.bottom} to {pin.top}")
+    assert (pin.left, pin.bottom, pin.right, pin.top) == (605, bottom, 775, top)
+
+
+def test_pin_without_access_keeps_its_band():
+    canvas, row = pin_row()
+    rp.draw_pins(canvas, {"row": row}, {}, [("row", "A", 500, 690, "pad")])
+    pin = db.Region(canvas.cell.begin_shapes_rec(canvas.layer("li1.pin"))).bbox()
+    report(f"pin of A without access: li1.pin from {pin.bottom} to {pin.top}")
+    assert (pin.bottom, pin.top) == rp.PAD_LI
+
+
+def test_lane_port_runs_the_lane_on_and_labels_it():
+    canvas, row = pin_row()
+    canvas.rect("met1", 900, 510 - rp.LANE_HALF, 1600, 510 + rp.LANE_HALF)
+    canvas.rect("met1", 2200, 440, 2500, 580)
+    rp.lane_port(canvas, row, "A", 1, 1000, 1840 + rp.LANDING_X)
+    pins = db.Region(canvas.cell.begin_shapes_rec(canvas.layer("met1.pin"))).merged()
+    port = pins.interacting(db.Region(db.Box(1000, 500, 1001, 501)))
+    labels = [item.shape().text_string for item in canvas.cell.begin_shapes_rec(canvas.layer("met1.label")).each()]
+    report(f"lane of A run on to {1840 + rp.LANDING_X}: port {port.bbox()}, labels {labels}")
+    assert port.count() == 1 and port.bbox() == db.Box(900, 440, 1840 + rp.LANDING_X, 580)
+    assert not pins.interacting(db.Region(db.Box(2300, 500, 2301, 501)))
+    assert labels.count("A") == 1
+
+
+@pytest.mark.parametrize("levels, bottom, top", [(((1, "west"),), 510 - rp.COLUMN, 510 + rp.COLUMN),
+                                                 (((2, "east"), (4, "east")), 850 - rp.COLUMN, 1530 + rp.COLUMN)])
+def test_column_holds_met2_past_the_access_contacts(levels, bottom, top):
+    canvas, row = pin_row()
+    drawing = rp.Drawing(canvas, [row])
+    rp.reserve_access(drawing, {"row": row}, [("row", "A", 500, 690, "cross", (*levels, "column"))])
+    met2 = [box for layer, box, _ in drawing.fixed if layer == 2]
+    report(f"column of A with access on {levels}: {met2}")
+    assert met2 == [(690 - rp.COLUMN_HALF, bottom, 690 + rp.COLUMN_HALF, top)]
+
+
+def test_column_without_an_access_contact_is_refused():
+    canvas, row = pin_row()
+    drawing = rp.Drawing(canvas, [row])
+    with pytest.raises(rp.PlanError, match="a column needs an access track") as error:
+        rp.reserve_access(drawing, {"row": row}, [("row", "A", 500, 690, "cross", ("column",))])
+    report(f"column without access tracks: {error.value}")

@@ -30,6 +30,9 @@ LANDING_Y = HALF_LICON + pcells.MET1_ENCLOSE
 VIA_X = pcells.VIA // 2 + pcells.VIA_MET_ENCLOSE_END
 VIA_Y = pcells.VIA // 2 + pcells.VIA_MET_ENCLOSE
 MET_SPACE = 140
+ESCAPE = 3 * 140 + LANE_HALF
+COLUMN_HALF = 130
+COLUMN = 500
 FINE = 120
 BUCKET = 480
 EDGE = 70
@@ -701,18 +704,77 @@ def runs(values):
 BANDS = {"pad": PAD_LI, "n": N_LI, "p": P_LI, "jumper": JUMPER_LI, "cross": (N_LI[0], P_LI[1])}
 
 
+def reserve_access(drawing, rows_by_name, pins):
+    """Keep the metal of every pin's access contacts clear of other nets while the cell is routed.
+
+    A pin that names access tracks gets a contact on its vertical track at each of them from the
+    block's router, which accepts the contact only if a minimum wire three widths long can leave it
+    along the track. The landing and that wire, east or west as named, are held for the pin's net
+    before the cell's own nets are routed. A pin that also names "column" holds met2 on its vertical
+    track, as wide as a via's met2, from COLUMN below its lowest access contact to COLUMN above its
+    highest, so that the block's router can leave it upwards through met2 to a met3 track.
+    """
+    for row_name, net, _, track, _, *access in pins:
+        row = rows_by_name[row_name]
+        heights = []
+        for level, side in access_tracks(access):
+            y = row.y(TRACKS[level])
+            heights.append(y)
+            west = track - (ESCAPE if side == "west" else LANDING_X)
+            east = track + (ESCAPE if side == "east" else LANDING_X)
+            drawing.fixed.append((1, (track - LANDING_X, y - LANDING_Y, track + LANDING_X, y + LANDING_Y), net))
+            drawing.fixed.append((1, (west, y - LANE_HALF, east, y + LANE_HALF), net))
+        if access and "column" in access[0]:
+            if not heights:
+                raise PlanError(f"{net}: a column needs an access track")
+            drawing.fixed.append((2, (track - COLUMN_HALF, min(heights) - COLUMN, track + COLUMN_HALF,
+                                      max(heights) + COLUMN), net))
+
+
+def access_tracks(access):
+    """The (track, side) pairs of a pin's optional access item."""
+    found = []
+    for item in (access[0] if access else ()):
+        if item == "column":
+            continue
+        if not isinstance(item, tuple) or len(item) != 2 or item[0] not in TRACKS or item[1] not in ("east", "west"):
+            raise PlanError(f"access {item} names no free track and side")
+        found.append(item)
+    return found
+
+
 def draw_pins(canvas, rows_by_name, metal, pins):
     """Widen each pin's feature in li1 over its vertical track and make the net's met1 part of its port.
 
-    pins lists (row name, net, feature x, track x, band), band naming the li1 band of the feature.
+    pins lists (row name, net, feature x, track x, band), band naming the li1 band of the feature, with
+    an optional sixth item, the (met1 track, side) pairs whose access contacts the pin's li1 must cover
+    (see reserve_access).
     """
-    for row_name, net, feature, track, band in pins:
+    for row_name, net, feature, track, band, *access in pins:
         row = rows_by_name[row_name]
         low, high = BANDS[band]
         y0, y1 = sorted((row.y(low), row.y(high)))
         canvas.rect("li1", min(feature, track) - HALF_LI, y0, max(feature, track) + HALF_LI, y1)
+
+        # stretch the pin over the contacts of its access tracks
+        for level, _ in access_tracks(access):
+            y = row.y(TRACKS[level])
+            y0, y1 = min(y0, y - HALF_LICON), max(y1, y + HALF_LICON)
+        canvas.rect("li1", track - HALF_LI, y0, track + HALF_LI, y1)
         canvas.pin(net, "li1", track - HALF_LI, y0, track + HALF_LI, y1)
         met1_port(canvas, net, metal.get(net, {}).get(1))
+
+
+def lane_port(canvas, row, net, track, start, end):
+    """Stretch a lane of the net along its track from start to end and make the lane part of the port.
+
+    A lane that ends beside a pin's access contact would leave a gap under met1.2 to the router's landing
+    there, so it runs on to the landing's far edge instead.
+    """
+    y = row.y(TRACKS[track])
+    canvas.rect("met1", min(start, end), y - LANE_HALF, max(start, end), y + LANE_HALF)
+    metal = db.Region(canvas.cell.begin_shapes_rec(canvas.layer("met1"))).merged()
+    met1_port(canvas, net, metal.interacting(db.Region(db.Box(start - 1, y - 1, start + 1, y + 1))))
 
 
 def met1_port(canvas, net, region):
