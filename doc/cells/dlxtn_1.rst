@@ -503,9 +503,11 @@ end of the short strip. A jumper along the band below the p contacts joins the
 p contact of s to the gate of the loop inverter at slot 7. The clock nets
 GATE_N and g, db, l and the n contact of s are routed by the grid router of
 monopitch/layout/rowplan.py on the free met1 tracks and met2, in the order s,
-db, l. The gate pads of each net land on a single met1 track, track 2 for D, s
-and g and track 3 for db, l and GATE_N, because no route order settles when
-both tracks are open to every net. The clock pads are not joined in li1, for
+db, l. The gate pads of most nets land on a single met1 track, track 2 for D, s
+and g and track 3 for db, because no route order settles when both tracks are
+open to every net. GATE_N lands on track 3 where it can and on track 2
+otherwise, and l on track 4 where it can and on track 3 otherwise, which leaves
+room for Q's met2 column. The clock pads are not joined in li1, for
 the reason given on the dlxtp_1 page, section After extraction.
 
 .. list-table::
@@ -524,6 +526,11 @@ the reason given on the dlxtp_1 page, section After extraction.
    * - Q
      - 5.75
      - crossing of the output inverter's n and p contacts
+
+The pins offer OpenROAD's detailed router the contacts of dlxtp_1 (dlxtp_1
+page, section Layout): D is reached on track 1.53, GATE_N through its met1 at
+(1.61, 1.19), and Q on tracks 0.51, 0.85 and 1.87. Before this change the
+router found no access point for D.
 
 A sign-off run of drc, lvs, pex, lef, abutment, original and logic passes for
 the redrawn cell. Its area of 14.232 um2 is within its goal of 15.014 um2.

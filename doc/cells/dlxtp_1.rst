@@ -481,9 +481,11 @@ end of the short strip. A jumper along the band below the p contacts joins the
 p contact of s to the gate of the loop inverter at slot 7. The clock nets GATE
 and gn, db, l and the n contact of s are routed by the grid router of
 monopitch/layout/rowplan.py on the free met1 tracks and met2, in the order
-GATE, db, gn. The gate pads of each net land on a single met1 track, track 2
-for D, s and gn and track 3 for db, l and GATE, because no route order settles
-when both tracks are open to every net. The clock pads are not joined in li1
+GATE, db, gn. The gate pads of most nets land on a single met1 track, track 2
+for D, s and gn and track 3 for db, because no route order settles when both
+tracks are open to every net. GATE lands on track 3, or on track 2 beside D's
+access contact, and l lands on track 4 where it can and on track 3 otherwise,
+which leaves room for Q's met2 column. The clock pads are not joined in li1
 (see "After extraction").
 
 .. list-table::
@@ -502,6 +504,14 @@ when both tracks are open to every net. The clock pads are not joined in li1
    * - Q
      - 5.75
      - crossing of the output inverter's n and p contacts
+
+Each pin offers OpenROAD's detailed router an mcon on its vertical track
+(Template, section Pin access). D's gate contact is stretched in li1 up to
+y = 1.615 over the contact at (0.69, 1.53), whose met1 and a wire to the west
+are held for D while the cell is routed, and Q holds met2 on its track within
+0.5 um of its contact at (5.75, 0.51). D is reached on track 1.53, GATE through
+its met1 at (1.15, 0.85), and Q on tracks 0.51, 0.85 and 1.87. Before this
+change the router found no access point for D.
 
 A sign-off run of drc, lvs, pex, lef, abutment, original and logic passes for
 the redrawn cell. Its area of 14.232 um2 is within its goal of 15.014 um2.

@@ -95,17 +95,22 @@ def gate_tracks(latch):
     """One track for the gate pads of each net, so that the nets along the row keep apart.
 
     With tracks 3 and then 2 open to every net, no routing order settles: the loop node's crossing at
-    slot 7.75 then finds no landing, or the clock nets, s and l close each other in.
+    slot 7.75 then finds no landing, or the clock nets, s and l close each other in. The clock pin falls
+    back to track 2 beside D's access contact, and l takes track 4 first, which keeps its met2 clear of
+    Q's column.
     """
-    return {"*": (3, 2), "D": (2,), "db": (3,), "s": (2,), "l": (3,), latch.pin: (3,), latch.local: (2,)}
+    return {"*": (3, 2), "D": (2,), "db": (3,), "s": (2,), "l": (4, 3), latch.pin: (3, 2), latch.local: (2,)}
 
 
 def pins(latch):
-    """D on the input inverter's gate, the clock pin on the clock inverter's gate and Q on its crossing."""
+    """D on the input inverter's gate, the clock pin on the clock inverter's gate and Q on its crossing.
+
+    D and Q name the access contacts that the cell router keeps clear for the block's router.
+    """
     return [
-        ("latch", "D", x(0), x(0) + 100, "pad"),
+        ("latch", "D", x(0), x(0) + 100, "pad", ((4, "west"),)),
         ("latch", latch.pin, x(9), x(9) - 80, "pad"),
-        ("latch", "Q", x(10) + CROSS, x(10) + CROSS, "cross"),
+        ("latch", "Q", x(10) + CROSS, x(10) + CROSS, "cross", ((1, "west"), "column")),
     ]
 
 
@@ -115,6 +120,7 @@ def draw_latch(latch):
     row = rows(latch)
     drawing = rp.Drawing(canvas, [row])
     drawing.devices()
+    rp.reserve_access(drawing, {row.name: row}, pins(latch))
     metal = rp.route_cell(drawing, latch.order, gate_tracks(latch))
     rp.draw_pins(canvas, {row.name: row}, metal, pins(latch))
     return canvas
