@@ -436,6 +436,13 @@ met2, from the plan in monopitch/layout/cells/icg_1.py.
      - 6.67
      - n contact of the output nfet, widened to the track
 
+GATE's gate contact is stretched in li1 from y = 0.765 to 1.275 over the
+contacts at (1.15, 0.85) and (1.15, 1.19), whose met1 and a wire to the east
+are held for GATE while the cell is routed (Template, section Pin access), so
+ckb no longer passes over the pin. GATE and CLK are each reached on two tracks
+and GCLK on track 0.51. Before this change OpenROAD's detailed router found no
+access point for GATE.
+
 ``signoff run signoff/monopitch.toml`` finds no violation in drc, abutment,
 lvs, lef, original and logic for the cell, and measures 17.517 um2. The area
 equals its goal of 17.517 um2.

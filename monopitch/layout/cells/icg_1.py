@@ -48,7 +48,7 @@ PREFER = {"ckb": [x(3)], "CLK": [x(5)]}
 
 PINS = [
     ("icg", "CLK", x(0), x(0) + 110, "pad"),
-    ("icg", "GATE", x(1), x(1) + 90, "pad"),
+    ("icg", "GATE", x(1), x(1) + 90, "pad", ((2, "east"), (3, "east"))),
     ("icg", "GCLK", x(12) + rp.STEP, x(12) + rp.STEP + 90, "n"),
 ]
 
@@ -59,6 +59,7 @@ def draw():
     row = rows()
     drawing = rp.Drawing(canvas, [row])
     drawing.devices()
+    rp.reserve_access(drawing, {row.name: row}, PINS)
     metal = rp.route_cell(drawing, ORDER, GATE_TRACKS, prefer=PREFER)
     rp.draw_pins(canvas, {row.name: row}, metal, PINS)
     return canvas
