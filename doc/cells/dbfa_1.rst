@@ -408,9 +408,10 @@ nets in a fixed order and runs a fixed number of rounds, so the layout follows
 from the plan in monopitch/layout/cells/dbfa_1.py alone.
 
 Every pin is li1 over a vertical track, and where the router gave a pin's net
-met1, that met1 is part of the port as well (A0, A1, B0, B1 and CIN). CIN and
-COUT are on the same track, so a met2 wire joins the COUT of one stage to the
-CIN of the stage above.
+met1, that met1 is part of the port as well (A0, A1, B0, B1 and CIN). COUT's
+met1 wire on the top track, which joins its two n contacts, is part of its port
+too. CIN and COUT are on the same track, so a met2 wire joins the COUT of one
+stage to the CIN of the stage above.
 
 .. list-table::
    :header-rows: 1
@@ -445,12 +446,21 @@ CIN of the stage above.
      - upper
      - p contact of the bit 1 sum gate
 
+Every pin but CIN names the contacts it offers OpenROAD's detailed router
+(Template, section Pin access), whose met1 and a wire leaving them are held for
+the pin while the cell is routed: A0 and A1 at x = 0.69 and B0 and B1 at 1.15 on
+the middle track of their row, SUM0 at (5.29, 1.87), SUM1 at (7.13, 2.89) and
+COUT at (8.97, 4.25). SUM0, SUM1 and COUT also hold met2 on their tracks within
+0.5 um of the contact, and COUT's met1 wire runs on to the far edge of its
+contact's met1, because it ended 0.07 um from it. A0 and A1 are reached on two
+tracks and the other pins on one. Before this change the router found no access
+point for COUT, and SUM0 and SUM1 had no contact on a track whose wire could
+leave it.
+
 ``signoff run signoff/monopitch.toml`` finds no violation in drc, abutment,
 lvs, lef, original and logic for the cell, and measures 61.309 um2 and 42.43 fF
 of wiring. The area is over its goal of 48.046 um2 (Design review, section
-Review of the dbfa_1 circuit, finding D2). Whether two met1 tracks reach every pin from outside the cell is not
-checked yet, and the carry stage and the leakage on the extracted cell wait for
-the carry bench.
+Review of the dbfa_1 circuit, finding D2).
 
 Review of the circuit
 ---------------------

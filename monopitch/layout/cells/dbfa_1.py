@@ -116,16 +116,17 @@ def rows():
 
 
 # Each pin is li1 over a vertical track: a gate pad, a contact or a crossing widened to the track.
-# CIN and COUT share the track at 8.97 um, so that stacked stages join with one met2 wire.
+# CIN and COUT share the track at 8.97 um, so that stacked stages join with one met2 wire. The sixth
+# item names the access contacts that the cell router keeps clear for the block's router.
 PINS = [
-    ("bit0", "A0", x(0), x(0), "pad"),
-    ("bit0", "B0", x(1), tp.vertical_track(2), "pad"),
+    ("bit0", "A0", x(0), x(0), "pad", ((3, "west"),)),
+    ("bit0", "B0", x(1), tp.vertical_track(2), "pad", ((3, "east"),)),
     ("bit0", "CIN", x(17), tp.vertical_track(19), "pad"),
-    ("bit0", "SUM0", x(10) - STEP, tp.vertical_track(11), "p"),
-    ("bit1", "A1", x(0), x(0), "pad"),
-    ("bit1", "B1", x(1), tp.vertical_track(2), "pad"),
-    ("bit1", "COUT", x(16) + STEP, tp.vertical_track(19), "n"),
-    ("bit1", "SUM1", x(13) + STEP, tp.vertical_track(15), "p"),
+    ("bit0", "SUM0", x(10) - STEP, tp.vertical_track(11), "p", ((5, "west"), "column")),
+    ("bit1", "A1", x(0), x(0), "pad", ((3, "west"),)),
+    ("bit1", "B1", x(1), tp.vertical_track(2), "pad", ((3, "east"),)),
+    ("bit1", "COUT", x(16) + STEP, tp.vertical_track(19), "n", ((1, "east"), "column")),
+    ("bit1", "SUM1", x(13) + STEP, tp.vertical_track(15), "p", ((5, "east"), "column")),
 ]
 def draw():
     canvas = Canvas("dbfa_1", sites=SITES, rows=2)
@@ -134,6 +135,11 @@ def draw():
     lower, upper = rows()
     drawing = rp.Drawing(canvas, [lower, upper])
     drawing.devices()
+    rows_by_name = {lower.name: lower, upper.name: upper}
+    rp.reserve_access(drawing, rows_by_name, PINS)
     metal = rp.route_cell(drawing, ORDER, GATE_TRACKS)
-    rp.draw_pins(canvas, {lower.name: lower, upper.name: upper}, metal, PINS)
+    rp.draw_pins(canvas, rows_by_name, metal, PINS)
+
+    # run COUT's lane on to its pin's access contact
+    rp.lane_port(canvas, upper, "COUT", 1, x(16) + STEP, tp.vertical_track(19) + rp.LANDING_X)
     return canvas
