@@ -178,6 +178,17 @@ A gate contact may sit up to 0.06 off its own gate, which poly.2 allows at the 0
 
 fa_1 carries its inputs A, B and CIN on three met1 tracks (0.85, 1.19 and 1.53) across the cell, because every input drives gates in both of its diffusion strips. Those wires cover the vertical tracks over the input contacts, so the pins of A and B are the met1 wires themselves, and CIN has the met1 wire and a li1 foot on the lowest track (0.51). This departs from li1-only signal pins, and the LEF writer and signoff's lef check accept met1 pin shapes.
 
+Pin access
+----------
+
+OpenROAD's detailed router reaches a li1 pin through an mcon that it places itself, and it accepts the contact only if the mcon lies inside the pin's li1, the contact's met1 (0.29 x 0.23 along the track, or turned) keeps met1.2 from every other met1 of the cell and stays inside the outline, and a minimum met1 wire three widths long (0.49 with its end extension) can leave it along the track one way or the other. A met1 pin shape is reached along its track, past the pin's own met1, or by a via to met2. Every signal pin must offer at least one such contact at a crossing of its vertical track and a met1 track, and the pin's li1 in the LEF port must cover that contact.
+
+The row plans name the contacts that a pin offers, as a met1 track and the side its wire leaves to (``(4, "west")``). Before a cell's own nets are routed, the cell router holds the contact's met1 and that wire for the pin's net, and the pin's li1 is stretched over the contact. A pin that also names ``"column"`` holds met2 on its vertical track within 0.5 um of its contacts, so that the block's router can leave it through a via to met2 and on to a met3 track. You list the contacts of every signal pin with::
+
+    .venv/bin/python -m monopitch.layout.access build/lef/dlxtp_1.lef
+
+It prints one line per pin with the met1 tracks it reaches and exits with status 1 if a pin reaches fewer than ``--tracks`` of them (default 1).
+
 Status of the proof
 -------------------
 
