@@ -481,7 +481,7 @@ end of the short strip. A jumper along the band below the p contacts joins the
 p contact of s to the gate of the loop inverter at slot 7. The clock nets GATE
 and gn, db, l and the n contact of s are routed by the grid router of
 monopitch/layout/rowplan.py on the free met1 tracks and met2, in the order
-GATE, db, gn. The gate pads of most nets land on a single met1 track, track 2
+gn, GATE, db. The gate pads of most nets land on a single met1 track, track 2
 for D, s and gn and track 3 for db, because no route order settles when both
 tracks are open to every net. GATE lands on track 3, or on track 2 beside D's
 access contact, and l lands on track 4 where it can and on track 3 otherwise,
@@ -511,7 +511,11 @@ y = 1.615 over the contact at (0.69, 1.53), whose met1 and a wire to the west
 are held for D while the cell is routed, and Q holds met2 on its track within
 0.5 um of its contact at (5.75, 0.51). D is reached on track 1.53, GATE through
 its met1 at (1.15, 0.85), and Q on tracks 0.51, 0.85 and 1.87. Before this
-change the router found no access point for D.
+change the router found no access point for D. Of the six route orders tried
+that keep these contacts, gn, GATE, db gives the least wiring on GATE, gn and l
+together (1.95, 2.07 and 1.90 fF extracted, against 1.98, 2.04 and 2.06 fF
+before the change), and the order GATE, db, gn raised the window ratio at tt to
+1.099.
 
 A sign-off run of drc, lvs, pex, lef, abutment, original and logic passes for
 the redrawn cell. Its area of 14.232 um2 is within its goal of 15.014 um2.

@@ -127,7 +127,7 @@ def draw_latch(latch):
 
 
 LATCH = Latch("dlxtp_1", "GATE", open_high="GATE", open_low="gn", main=(360, 790), short=(520, 790),
-              order=["GATE", "db", "gn"])
+              order=["gn", "GATE", "db"])
 
 
 def draw():
