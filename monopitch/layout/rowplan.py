@@ -30,12 +30,15 @@ LANDING_Y = HALF_LICON + pcells.MET1_ENCLOSE
 VIA_X = pcells.VIA // 2 + pcells.VIA_MET_ENCLOSE_END
 VIA_Y = pcells.VIA // 2 + pcells.VIA_MET_ENCLOSE
 MET_SPACE = 140
-ESCAPE = 3 * 140 + LANE_HALF
-COLUMN_HALF = 130
-COLUMN = 500
 FINE = 120
 BUCKET = 480
 EDGE = 70
+
+# OpenROAD accepts a pin's contact only if a minimum met1 wire three widths long, with its end extension,
+# can leave it; a column is as wide as the met2 of a via and reaches past the nearest met3 track.
+ESCAPE = 3 * 2 * LANE_HALF + LANE_HALF
+COLUMN_HALF = 130
+COLUMN = 500
 
 # met2 tracks over the shared rail of two rows, clear of the met1 tracks of both
 MIDDLE = 150
@@ -760,7 +763,6 @@ def draw_pins(canvas, rows_by_name, metal, pins):
         for level, _ in access_tracks(access):
             y = row.y(TRACKS[level])
             y0, y1 = min(y0, y - HALF_LICON), max(y1, y + HALF_LICON)
-        canvas.rect("li1", track - HALF_LI, y0, track + HALF_LI, y1)
         canvas.pin(net, "li1", track - HALF_LI, y0, track + HALF_LI, y1)
         met1_port(canvas, net, metal.get(net, {}).get(1))
 
