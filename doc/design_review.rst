@@ -10,8 +10,10 @@ not built, its status names that part's row in signoff/pending. The rounds of
 each cell's rework, with their figures, are on the page of that cell.
 
 So far CI builds the template, the PCells, the tap cell, fa_1, dbfa_1, dlxtp_1,
-dlxtn_1 and icg_1, runs the unit tests and the Icarus bench, and judges the
-cells with ``signoff run signoff/monopitch.toml``.
+dlxtn_1, icg_1, inv_1, tie, fill_1 and fill_2, generates, routes and streams
+both arrangements of the 32-bit slice stack, runs the unit tests and the Icarus
+benches, and judges the cells and the hybrid block with ``signoff run
+signoff/monopitch.toml`` and the sixteen-stage block with a second run.
 
 First review
 ------------
@@ -85,8 +87,8 @@ netgen and KLayout runs.
      - major
      - A level AND in the RTL passes an enable that rises while CLK is high, and icg_1 holds it until CLK falls.
      - The RTL gives every bank a clock-gate module with icg_1's behaviour. The block testbench changes each enable in both clock phases and near both edges.
-     - The block's Icarus testbench.
-     - Open until the testbench exists (``release:block:equivalence``).
+     - The block's Icarus testbench (tb/adder32_tb.v), run by ``make icarus-block`` on both arrangements in ``make test`` and by tests/test_block_bench.py, with the planted case tests/cases/block/adder32_sum_bit_inverted.v.
+     - Closed. The bench compares 2,716 cycles with no mismatch on both generated netlists.
    * - 9
      - The glitch figure of icg_1 failed a correct cell and missed a dip.
      - major
@@ -107,14 +109,14 @@ netgen and KLayout runs.
      - The sixteen-stage block holds no fa_1, so ``routed`` fails it on unused cells, and the arrangement that is not signed off goes unchecked.
      - The hybrid block is signed off. CI checks the sixteen-stage block in a second run with ``-D arrangement=sixteen --only routed``.
      - CI's second signoff run.
-     - Open until both blocks exist (``release:block:hybrid``, ``release:block:sixteen``).
+     - The second run runs in CI. Its ``uses/fa_1`` item fails by design and stands as a 'tool:' row (Review of the slice stack, finding S2).
    * - 12
      - The technology LEF named in the plan is not in the PDK.
      - minor
      - ``read_lef`` stops, because $PDK_ROOT holds only the __nom, __min and __max technology LEFs.
      - The flow reads $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef, the file that signoff reads for the kit.
-     - The block's routing run.
-     - Open until the routing run exists (``release:block:hybrid``).
+     - The block's routing run (flow/route.tcl in ``make``).
+     - Closed. ``read_lef`` reads it in every routing run.
    * - 13
      - The middle gap of the template is 0.595 um, not 0.55 um.
      - minor
@@ -128,7 +130,7 @@ netgen and KLayout runs.
      - On its FS row, fa_1's COUT lies a full row away from the CIN of the dbfa_1 above it.
      - fa_1 places COUT where both orientations reach the stage above within one met2 jumper.
      - The routed hybrid block.
-     - Open until the hybrid block is routed (``release:block:hybrid``). COUT and CIN of fa_1 lie on different tracks, so the stack generator must offset fa_1 against dbfa_1 (fa_1 page, section Layout).
+     - Open at bit 0. The generator centres fa_1 in its slot, which puts CIN over dbfa_1's COUT at bit 31, and OpenROAD joins bit 0's COUT to the CIN above with a longer wire (Review of the slice stack, finding S6).
 
 Second review
 -------------
@@ -182,8 +184,8 @@ Cases 3 to 5 were judged against the plan's text.
      - not graded
      - The RTL holds one clock-gate module for each of the A, B and result banks, and the generator maps each module to icg_1, which needs three cells where the clock row places two. Judged from the plan's text, not simulated.
      - The RTL and both builds have three clock-gate modules with three enables (EN_A, EN_B, EN_SUM), so the clock row holds three icg_1. It may take two rows, and the generator checks that the clock cells fit the row width (finding R4).
-     - The generator's check of the clock rows, not written yet.
-     - Not built (``release:block:three_clock_gates``).
+     - The generator's check of the clock rows (tests/test_block.py, test_clock_stretch_that_fits_exactly_passes_and_one_site_over_fails and test_right_stretch_that_fits_exactly_passes_and_one_site_over_fails).
+     - Closed. The RTL and both netlists hold three clock gates, and the Icarus bench passes on both.
 
 Review of the changes
 ---------------------
@@ -230,8 +232,8 @@ plan, and each finding stays open until its part is built.
      - minor
      - At the area goals a slice row is at most 62 sites (two taps, three latches of 13 sites and half a dbfa_1 of 21 sites), while the clock row needs 61 sites for three icg_1 (48 sites), two taps, the tie, inv_1 and inv_4, and 65 with one buf_2. Reasoned, not simulated.
      - The plan lists the clock row's cells and widths and allows a second clock row, and the generator checks that the clock cells fit.
-     - The generator's check of the clock rows, not written yet.
-     - Not built (``release:block:three_clock_gates``).
+     - The generator's check of the clock rows (tests/test_block.py).
+     - Closed. The hybrid's clock row holds the three icg_1, clock_inv and the tie in its left stretch and the four result inverters in its right stretch. Sixteen uses two clock rows.
    * - R5
      - The plan's own text still carries the old rules.
      - minor
@@ -305,8 +307,8 @@ ss_125C_1v60. The plan's text carries the fixes below.
      - blocker
      - A double row exists only on an N row with an FS row above it, so one count of clock rows under bit 0 leaves every dbfa_1 of one arrangement on FS and N rows with VPWR on its outer rails.
      - The number of clock rows under bit 0 is even for sixteen and odd for the hybrid, and the generator refuses a dbfa_1 lower half off an N row.
-     - A generator test on both DEFs, and check_placement and ``routed`` on both blocks in CI, not written yet.
-     - Not built (``release:block:hybrid``, ``release:block:sixteen``).
+     - tests/test_block.py::test_written_def_puts_every_dbfa_1_on_a_double_row_over_an_N_row, check_placement in flow/route.tcl before and after routing, and ``routed`` on both blocks in CI.
+     - Closed for the generator and check_placement. The routed check's own status is in signoff/pending.
    * - C2
      - Delay-matching D does not shrink the latch window, and a kit-style D inverter inverts Q in the stated topology.
      - major
@@ -326,8 +328,8 @@ ss_125C_1v60. The plan's text carries the fixes below.
      - minor
      - A and B are met1-only PORTs, and the first li1 pads of A and CIN lie off the track grid.
      - Every signal pin holds li1 over a vertical track in its PORT.
-     - The LEF writer's refusal of a pin without it, which waits for the block (``release:block:hybrid``).
-     - Open for fa_1. dlxtp_1, dlxtn_1 and icg_1 have li1 over a track in every signal pin.
+     - tests/test_lef.py (a signal pin without li1 that holds an mcon on a vertical track is refused, with cases 5 nm off either side and 5 nm short), ``rebuilt`` and ``lef``.
+     - Closed. fa_1's A and B hold li1 on the tracks at 7.13 and 3.45 um beside their met1 lanes (fa_1 page).
 
 Spec benches after extraction
 -----------------------------
