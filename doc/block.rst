@@ -135,6 +135,30 @@ that detailed_route leaves. The stream step reads the routed DEF with KLayout,
 puts each cell's own GDS in place of its abstract with the kit's layer map
 (sky130A.map), and refuses a block in which any cell has no layout.
 
+The routed hybrid block, drawn by ``make block-picture`` from its routed GDS
+with KLayout (wells, diffusion, poly, li1, met1 to met4 and their vias), has the
+operand pins on the left, the sum pins on the right and the clock pins below:
+
+.. image:: block_hybrid.png
+   :width: 240
+
+``make block-report RUN="..."`` writes the figures of both routed blocks from
+OpenROAD's routing log and the routed DEF. The core is the rows' area, and the
+die adds the margins that hold the pins.
+
+.. include:: block_figures.rst
+
+On two cores of the 8-core machine that the other runs shared, generation took
+under 0.1 s, routing 163 s (hybrid) and 174 s (sixteen) with four threads, and
+streaming 0.1 s each (``make block`` at 2b8887e). Both blocks end
+detailed_route with no violation, and check_placement passes before and after
+routing. signoff's ``routed`` check finds both blocks equal to their netlists
+in LVS (2,775 devices for the hybrid, 2,792 for sixteen) and the sixteen block
+clean in DRC. The hybrid block holds two mcon overlaps at dbfa_1's B0 and B1
+pins, where the router's contact on the pin's vertical track lands 20 nm beside
+the cell's own gate contact, so its ``routed`` item stays open (Design review,
+section Review of the slice stack, finding S10).
+
 ``make test`` runs the block's Icarus testbench on both arrangements
 (``make icarus-block ARRANGEMENT=hybrid``), then signoff, whose ``routed`` check
 judges the hybrid block's DRC and LVS, and a second run

@@ -624,6 +624,27 @@ results in its README.
      - ``routed``, which asks every listed cell in the hybrid block.
      - Closed.
 
+Routing the blocks showed one more fault, listed as S10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 22 22 16 16
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - S10
+     - The router's contact overlaps dbfa_1's own contact at B0 and B1.
+     - major
+     - ``signoff run signoff/monopitch.toml --only routed`` on the hybrid block of ``make block`` at 2b8887e: Magic reports 3 of mcon.1 and KLayout 2 of ct.1 and ct.1_a at x = 18.18 um, where the router put an mcon on the pin's vertical track at 1.15 um and the cell's own gate contact sits at 1.17 um. The same run on sixteen found no DRC error. Listing every contact under a signal pin's li1 as an mcon obstruction kept detailed_route at 15 shorts, and listing only the contacts off the tracks at 16 shorts, so neither was kept.
+     - The cell's contacts under a pin must lie on the pin's vertical track, so that the router's cut lands on them exactly, as fa_1's A and B do. dbfa_1's B0, B1 and CIN, dlxtp_1's and dlxtn_1's clock pins and icg_1's CLK and GCLK have their own contact 20 to 120 nm off the track, and the cell router's 0.12 um grid cannot put it on the track yet.
+     - ``routed`` on the hybrid block in CI.
+     - Open (``monopitch:routed``).
+
 The reviewer found no fault in the block testbench, which caught nine clock and
 carry-in faults planted in generated netlists of both arrangements
 (``clock_faults.sh``) with 260 to 2,716 mismatches each. With zero-delay models
