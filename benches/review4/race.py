@@ -15,7 +15,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 CELLS = ("icg_1", "dlxtp_1", "dlxtn_1", "fa_1", "dbfa_1")
 FIGURE = re.compile(r"^(\w+) = (\S+)")
 
-# inv_1 is not drawn yet: the template's largest single fingers stand in for it, or a wider inverter
+# schematic inverters: the template's largest single fingers (the sizes of the drawn inv_1), or wider ones
 INVERTERS = {
     "template": (0.52, 0.79),
     "kit_inv_1": (0.65, 1.00),

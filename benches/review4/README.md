@@ -1,6 +1,6 @@
 # Slice stack review probes
 
-These probes check the 32-bit slice stack of the changed plan before its own race simulation and cells exist. Run them from the project's root after `make views extract`. inv_1, tie, fill_1 and fill_2 are not drawn yet, so the generator reads a folder that holds build/lef/*.lef and the stand-in abstracts, and the block bench uses the stand-in models in models/.
+These probes checked the 32-bit slice stack of the changed plan before its own race simulation existed, and before inv_1, tie, fill_1 and fill_2 were drawn. The review ran them with stand-in abstracts and models of those four cells, which are now replaced by the drawn cells' views. Run them from the project's root after `make views extract`.
 
 | probe | does |
 |---|---|
