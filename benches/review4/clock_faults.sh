@@ -23,6 +23,7 @@ for planted in "$folder"/*.v; do
     echo "$(basename "$planted"): not planted"
     continue
   fi
+  # Keep going when the bench prints no count, and say so, because a bench that did not run caught nothing.
   result=$(benches/review4/icarus_block.sh "$planted" "$folder/build" 2>&1 | grep "cycles compared" || true)
-  echo "$(basename "$planted"): $result"
+  echo "$(basename "$planted"): ${result:-no closing count, the bench did not run}"
 done
