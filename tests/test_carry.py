@@ -470,9 +470,10 @@ def test_leakage_against_the_off_devices(tmp_path, state):
     }
     folder = tmp_path / "second"
     folder.mkdir()
-    # Take branch currents to 10 fA, because the 0 V sources on every terminal leave no solution at 1 fA.
+    # Take branch currents to 10 fA, because the 0 V sources on every terminal leave no solution at 1 fA, and
+    # step gmin in 100 steps, because the default steps found no operating point for state 22 on one extraction.
     lines = [f"off devices of state {state}", f".include {local_setting('tt_027C_1v80', folder, extracted('dbfa_1')).header}",
-             ".option gmin=1e-15 abstol=1e-14 klu",
+             ".option gmin=1e-15 abstol=1e-14 klu gminsteps=100",
              f"vhi hi 0 {VDD}", f"vpd pd 0 {VDD}", f"vpk pk 0 {VDD}"]
     for parts in cells.values():
         for cell_lines, _, _ in parts:
