@@ -148,9 +148,9 @@ die adds the margins that hold the pins.
 
 .. include:: block_figures.rst
 
-On two cores of the 8-core machine that the other runs shared, generation took
-under 0.1 s, routing 163 s (hybrid) and 174 s (sixteen) with four threads, and
-streaming 0.1 s each (``make block`` at 2b8887e). Both blocks end
+In the CI run at 5792e42, on two cores of an 8-core machine that other runs
+shared, generation took under 0.1 s, routing 225 s (hybrid) and 229 s
+(sixteen) with two threads, and streaming 0.1 s each. Both blocks end
 detailed_route with no violation, and check_placement passes before and after
 routing. signoff's ``routed`` check finds both blocks equal to their netlists
 in LVS (2,775 devices for the hybrid, 2,792 for sixteen) and the sixteen block
