@@ -335,6 +335,71 @@ def test_supply_pins_are_not_judged(tmp_path):
     assert pin_rects(text, "VPWR", "li1") == ["0.730 1.800 0.830 1.900"]
 
 
+# a pin's li1 that holds the cell's own contact offers only that contact (design review S10)
+def own_contact_cell(folder, shifts, width=MCON):
+    """Write mcon_pin with A as li1 from 500 to 1300 nm on track 0 and the cell's contacts at the given
+    sideways shifts, stacked 400 nm apart from 520 nm."""
+    def contacts(canvas):
+        canvas.pin("A", "li1", tp.vertical_track(0) - MCON // 2, 500, tp.vertical_track(0) + MCON // 2, 1300)
+        for index, shift in enumerate(shifts):
+            x = tp.vertical_track(0) - MCON // 2 + shift
+            bottom = 520 + 400 * index
+            canvas.rect("li1", x, bottom, x + MCON, bottom + MCON)
+            canvas.rect("mcon", x, bottom, x + width, bottom + MCON)
+            canvas.rect("met1", x - 60, bottom - 30, x + MCON + 60, bottom + MCON + 30)
+
+    return small_cell(folder, "mcon_pin", pins=(("Y", 1, 0),), extra=contacts)
+
+
+def test_pin_with_its_own_contact_offers_only_that_contact(tmp_path):
+    text, _ = written(tmp_path, own_contact_cell(tmp_path, [0]))
+    obstruction = re.search(r"OBS\n.*?END\n", text, re.S).group(0)
+    print(f"mcon_pin: A li1 {pin_rects(text, 'A', 'li1')}; OBS {obstruction.split()}", flush=True)
+    assert pin_rects(text, "A", "li1") == ["0.145 0.520 0.315 0.690"]
+    assert "RECT 0.145 0.690 0.315 1.300 ;" in obstruction
+    assert "RECT 0.145 0.500 0.315 0.520 ;" in obstruction
+
+
+def test_pin_with_two_contacts_offers_both(tmp_path):
+    text, _ = written(tmp_path, own_contact_cell(tmp_path, [0, 0]))
+    print(f"mcon_pin: A li1 {pin_rects(text, 'A', 'li1')}", flush=True)
+    assert pin_rects(text, "A", "li1") == ["0.145 0.520 0.315 0.690", "0.145 0.920 0.315 1.090"]
+
+
+def test_contact_past_the_end_of_the_pin_is_refused(tmp_path):
+    def low_contact(canvas):
+        x = tp.vertical_track(0) - MCON // 2
+        canvas.rect("li1", x, 335, x + MCON, 505)
+        canvas.rect("mcon", x, 335, x + MCON, 505)
+
+    gds = small_cell(tmp_path, "mcon_pin", pins=(("A", 0, 0), ("Y", 1, 0)), extra=low_contact)
+    with pytest.raises(lef.LefError, match="contact at y = 0.420 reaches past its li1 pin shape") as error:
+        lef.abstract(gds, SCHEMATIC)
+    print(f"mcon_pin: a contact 5 nm into the bottom of A's pin: {error.value}", flush=True)
+
+
+def test_pin_without_a_contact_offers_all_its_li1(tmp_path):
+    text, _ = written(tmp_path, small_cell(tmp_path, "mcon_pin", pins=(("A", 0, 0), ("Y", 1, 0))))
+    print(f"mcon_pin: A li1 {pin_rects(text, 'A', 'li1')}", flush=True)
+    assert pin_rects(text, "A", "li1") == ["0.145 0.500 0.315 1.000"]
+
+
+@pytest.mark.parametrize("shifts", [[5], [-5], [0, 5], [5, 0]], ids=["right-5", "left-5", "second-5", "first-5"])
+def test_own_contact_just_off_the_track_is_refused(tmp_path, shifts):
+    gds = own_contact_cell(tmp_path, shifts)
+    print(f"mcon_pin: A's contacts {shifts} nm off track 0", flush=True)
+    with pytest.raises(lef.LefError, match="pin A holds a contact at x = 0.2(35|25), off the vertical tracks") as error:
+        lef.abstract(gds, SCHEMATIC)
+    print(f"  refused: {error.value}", flush=True)
+
+
+def test_contact_narrower_than_an_mcon_is_refused(tmp_path):
+    gds = own_contact_cell(tmp_path, [0], width=MCON - 5)
+    with pytest.raises(lef.LefError, match="holds a contact .* that is not one mcon") as error:
+        lef.abstract(gds, SCHEMATIC)
+    print(f"mcon_pin: a contact 5 nm narrower than an mcon: {error.value}", flush=True)
+
+
 @pytest.mark.parametrize("name", cells.CELLS)
 def test_committed_signal_pins_hold_an_mcon_on_a_track(name):
     text = view("lef", name).read_text()

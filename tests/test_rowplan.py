@@ -236,6 +236,66 @@ def test_pin_without_access_keeps_its_band():
     assert (pin.bottom, pin.top) == rp.PAD_LI
 
 
+# the cell's own contacts in a pin move onto its track (design review S10)
+def contact_row(offset):
+    """A pin row with the cell's own contact of A at track 3's landing, offset from A's track at 690 nm."""
+    canvas, row = pin_row()
+    x = 690 + offset
+    canvas.place("via_row", x - rp.LANDING_X, 1190 - rp.HALF_LICON, pair="li1-met1", length=2 * rp.LANDING_X / 1000)
+    canvas.rect("li1", x - rp.HALF_LI, 865, x + rp.HALF_LI, 1275)
+    return canvas, row
+
+
+def shapes(canvas, layer):
+    """The layer's shapes between the rails, where the pin lies."""
+    return db.Region(canvas.cell.begin_shapes_rec(canvas.layer(layer))).merged() & db.Region(db.Box(0, 300, 3680, 2080))
+
+
+@pytest.mark.parametrize("offset", [20, -20, 120, -120])
+def test_own_contact_moves_onto_the_pin_track(offset):
+    canvas, row = contact_row(offset)
+    rp.draw_pins(canvas, {"row": row}, {}, [("row", "A", 690 + offset, 690, "pad")])
+    contacts = [polygon.bbox() for polygon in shapes(canvas, "mcon").each()]
+    metal = shapes(canvas, "met1")
+    pin = shapes(canvas, "li1.pin").bbox()
+    report(f"own contact {offset} nm off A's track: contacts {contacts}, li1.pin {pin}, met1 {metal.bbox()}")
+    assert contacts == [db.Box(605, 1105, 775, 1275)]
+    assert (pin.bottom, pin.top) == (865, 1275)
+    # met1.4 on every side and met1.5 at both ends
+    assert metal.interacting(db.Region(contacts[0])).bbox().contains(db.Box(545, 1075, 835, 1305).p1)
+    assert db.Region(db.Box(545, 1075, 835, 1305)).not_inside(metal).is_empty()
+    assert shapes(canvas, "li1").interacting(db.Region(contacts[0])).bbox().contains(db.Point(605, 1275))
+
+
+def test_contact_on_the_track_stays_and_is_not_widened():
+    canvas, row = contact_row(0)
+    rp.draw_pins(canvas, {"row": row}, {}, [("row", "A", 690, 690, "pad")])
+    contacts = [polygon.bbox() for polygon in shapes(canvas, "mcon").each()]
+    metal = shapes(canvas, "met1").bbox()
+    report(f"own contact on A's track: contacts {contacts}, met1 {metal}")
+    assert contacts == [db.Box(605, 1105, 775, 1275)]
+    assert metal == db.Box(690 - rp.LANDING_X, 1190 - rp.LANDING_Y, 690 + rp.LANDING_X, 1190 + rp.LANDING_Y)
+
+
+def test_contact_landing_is_labelled_as_part_of_the_port():
+    canvas, row = contact_row(20)
+    canvas.rect("met1", 2000, 440, 3000, 580)
+    metal = {"A": {1: db.Region(db.Box(2000, 440, 3000, 580))}}
+    rp.draw_pins(canvas, {"row": row}, metal, [("row", "A", 710, 690, "pad")])
+    points = [shape.text.trans.disp.to_p() for shape in canvas.cell.shapes(canvas.layer("met1.label")).each()
+              if shape.text_string == "A"]
+    report(f"met1 labels of A, with a lane away from its contact: {points}")
+    assert db.Point(690, 1190) in points and len(points) == 2
+
+
+def test_part_of_a_contact_in_the_pin_is_refused():
+    canvas, row = pin_row()
+    canvas.rect("mcon", 700, 1105, 800, 1275)
+    with pytest.raises(rp.PlanError, match="is not one mcon") as error:
+        rp.draw_pins(canvas, {"row": row}, {}, [("row", "A", 690, 690, "pad")])
+    report(f"a 100 nm wide contact in A's pin: {error.value}")
+
+
 def test_lane_port_runs_the_lane_on_and_labels_it():
     canvas, row = pin_row()
     canvas.rect("met1", 900, 510 - rp.LANE_HALF, 1600, 510 + rp.LANE_HALF)

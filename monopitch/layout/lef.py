@@ -66,6 +66,29 @@ def mcon_track(region):
     return None
 
 
+def own_contacts(name, pin, li1, contacts):
+    """The li1 PORT of a signal pin: the cell's own contacts in its li1, or all of its li1 if it has none.
+
+    The block's router lands its contact in a pin's li1 without seeing the cell's contacts, so where
+    the cell has one it offers only that contact's square, on a vertical track, for the router's
+    contact to land on exactly; any other place in the li1 might overlap it or come closer than the
+    contact spacing (design review S10).
+    """
+    own = contacts.interacting(li1)
+    if own.is_empty():
+        return li1
+    for polygon in own.each():
+        box = polygon.bbox()
+        if not polygon.is_box() or box.width() != pcells.MCON or box.height() != pcells.MCON:
+            raise LefError(f"{name}: pin {pin} holds a contact {box} that is not one mcon")
+        if (box.center().x - tp.VERTICAL_TRACK_OFFSET) % tp.VERTICAL_TRACK_PITCH:
+            raise LefError(f"{name}: pin {pin} holds a contact at x = {um(box.center().x)}, off the vertical "
+                           f"tracks, where the block's contact would overlap it")
+        if not db.Region(box).not_inside(li1).is_empty():
+            raise LefError(f"{name}: pin {pin}'s contact at y = {um(box.center().y)} reaches past its li1 pin shape")
+    return own
+
+
 def check_signal_pins(name, pins):
     """Refuse a signal pin whose PORT holds no li1 where an mcon lands on a vertical track."""
     for port, layers in pins.items():
@@ -112,7 +135,12 @@ def abstract(gds, schematic, name=None):
                 raise LefError(f"{name}: label {text} on {metal} lies on no pin shape")
             pins.setdefault(text, {}).setdefault(metal, db.Region())
             pins[text][metal] += hit
-            covered[metal] += hit
+    contacts = layer_region(layout, cell, "mcon")
+    for text, layers in pins.items():
+        if text not in cdl.SUPPLIES and "li1" in layers:
+            layers["li1"] = own_contacts(name, text, layers["li1"], contacts)
+        for metal in METALS:
+            covered[metal] += layers.get(metal, db.Region())
     nwell = layer_region(layout, cell, "nwell")
     nwell.merge()
     if "VPB" in subckt.ports and not nwell.is_empty():

@@ -759,12 +759,55 @@ def draw_pins(canvas, rows_by_name, metal, pins):
         y0, y1 = sorted((row.y(low), row.y(high)))
         canvas.rect("li1", min(feature, track) - HALF_LI, y0, max(feature, track) + HALF_LI, y1)
 
-        # stretch the pin over the contacts of its access tracks
+        # stretch the pin over the contacts of its access tracks and over its own contacts
         for level, _ in access_tracks(access):
             y = row.y(TRACKS[level])
             y0, y1 = min(y0, y - HALF_LICON), max(y1, y + HALF_LICON)
+        port = metal.get(net, {}).get(1) or db.Region()
+        landings = db.Region()
+        for contact in snap_contacts(canvas, db.Box(track - HALF_LI, y0, track + HALF_LI, y1), track):
+            y0, y1 = min(y0, contact.bottom), max(y1, contact.top)
+            landing = contact.enlarged(pcells.MET1_ENCLOSE_END, pcells.MET1_ENCLOSE)
+            canvas.rect("met1", landing.left, landing.bottom, landing.right, landing.top)
+            landings.insert(landing)
+        port = (port + landings).merged()
         canvas.pin(net, "li1", track - HALF_LI, y0, track + HALF_LI, y1)
-        met1_port(canvas, net, metal.get(net, {}).get(1))
+        met1_port(canvas, net, port)
+
+        # the met1 around the pin's own contacts is part of the port, where the router's contact lands
+        labelled = [shape.text.trans.disp.to_p() for shape in canvas.cell.shapes(canvas.layer("met1.label")).each()
+                    if shape.is_text() and shape.text_string == net]
+        for polygon in port.interacting(landings).each():
+            if not any(polygon.inside(point) for point in labelled):
+                y = landings.interacting(db.Region(polygon)).bbox().center().y
+                canvas.label(net, "met1.label", track, y)
+
+
+def snap_contacts(canvas, strip, track):
+    """Move the cell's own contacts in a pin's li1 strip onto the strip's vertical track; return all of them.
+
+    The block's router lands its contact on the track. A contact of the cell less than one contact wide
+    beside it would overlap it (mcon.1), so each one moves sideways onto the track, with li1 under it
+    and a met1 landing around it, and the router's contact then lands on it exactly.
+    """
+    half = pcells.MCON // 2
+    layer = canvas.layer("mcon")
+    found = [item.shape().bbox().transformed(item.trans())
+             for item in canvas.cell.begin_shapes_rec_overlapping(layer, strip).each()]
+    if all(box.center().x == track for box in found):
+        return found
+    canvas.cell.flatten(True)
+    moved = []
+    for shape in list(canvas.cell.shapes(layer).each_overlapping(strip)):
+        box = shape.bbox()
+        if box.width() != pcells.MCON or box.height() != pcells.MCON:
+            raise PlanError(f"{canvas.name}: contact {box} in the pin at x = {track} is not one mcon")
+        if box.center().x != track:
+            box = db.Box(track - half, box.bottom, track + half, box.top)
+            shape.box = box
+            canvas.rect("li1", box.left, box.bottom, box.right, box.top)
+        moved.append(box)
+    return moved
 
 
 def lane_port(canvas, row, net, track, start, end):

@@ -1,5 +1,7 @@
 """Full adder, 28-transistor mirror."""
 
+import klayout.db as db
+
 from monopitch.layout import pcells
 from monopitch.layout import template as tp
 from monopitch.layout.cell import Canvas
@@ -166,6 +168,7 @@ def draw():
         canvas.rect("met1", x - LANDING_X, LANDING[low], x + LANDING_X, LANDING[high])
 
     # inputs on their own met1 lanes, which are their pins
+    lanes = {}
     moved = {gate: track_x for _, gate, track_x in PIN_CONTACTS}
     for net, track in (("A", T2), ("B", T3), ("CIN", T4)):
         members = [name for name in names if nets[name] == net]
@@ -173,7 +176,7 @@ def draw():
             gate_landing(name, track, moved.get(name))
         xs = [pads[name] for name in members]
         lane(min(xs), max(xs), track)
-        canvas.rect("met1.pin", min(xs), track - LANE_HALF, max(xs), track + LANE_HALF)
+        lanes[net] = db.Box(min(xs), track - LANE_HALF, max(xs), track + LANE_HALF)
         label_x = next(tp.vertical_track(k) for k in range(SITES) if tp.vertical_track(k) > min(xs))
         canvas.label(net, "met1.label", label_x, track)
 
@@ -250,4 +253,10 @@ def draw():
 
     if pads["iCB"] - HALF_LI < cout_x + HALF_LI + 170 or pads["iSB"] + HALF_LI > sum_x - HALF_LI - 170:
         raise ValueError("fa_1: an end gate contact is closer than li.3 to its output pin")
+
+    # Each input's port is its whole met1, the lane with its landings, so that the landing around the
+    # contact in its li1 pin is not an obstruction to the router's contact there.
+    metal = db.Region(canvas.cell.begin_shapes_rec(canvas.layer("met1"))).merged()
+    for box in lanes.values():
+        canvas.cell.shapes(canvas.layer("met1.pin")).insert(metal.interacting(db.Region(box)))
     return canvas
