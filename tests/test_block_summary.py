@@ -35,6 +35,13 @@ def test_def_figures_count_unit_rows_cells_and_areas():
     assert figures["die_um2"] == pytest.approx(100.0)
 
 
+def test_def_figures_follow_the_def_units():
+    figures = summary.def_figures(CASE / "small_2000.def")
+    print(f"small.def drawn at 2000 units per micron: {figures}", flush=True)
+    assert figures["core_um2"] == pytest.approx(2 * 4.6 * 2.38)
+    assert figures["die_um2"] == pytest.approx(100.0)
+
+
 @pytest.mark.parametrize("case, message", [("garbled_component.def", "unreadable component line"),
                                            ("no_die.def", "no die area")])
 def test_def_figures_fail_on_a_garbled_or_missing_line(case, message):

@@ -7,6 +7,7 @@ from collections import Counter
 from pathlib import Path
 
 from monopitch.block import stack
+from monopitch.layout import template as tp
 
 GENERATOR = "python -m monopitch.block.summary"
 WIRE = re.compile(r"^Total wire length = ([0-9.]+) um\.?$")
@@ -82,7 +83,8 @@ def def_figures(path):
                    if not value]
         raise SummaryError(f"{path}: no {', '.join(missing)}")
     unit_rows = [width for site, width in rows if site == "monopitch"]
-    core = sum(width * 2380 for width in unit_rows)
+    height = tp.ROW_HEIGHT * tp.DBU_UM * units
+    core = sum(width * height for width in unit_rows)
     return {"rows": len(unit_rows), "cells": cells, "core_um2": core / units ** 2, "die_um2": die / units ** 2}
 
 
