@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, schematic, view
-from monopitch.layout import cells, lef
+from monopitch.layout import access, cells, lef
 from monopitch.layout import template as tp
 from monopitch.layout.cell import Canvas
 from monopitch.layout.cells import CELLS
@@ -415,3 +415,59 @@ def test_committed_signal_pins_hold_an_mcon_on_a_track(name):
         print(f"{name} {pin}: li1 x {region.bbox().left / 1000:.3f} to {region.bbox().right / 1000:.3f} um, "
               f"mcon on the track at {x if x is None else x / 1000} um", flush=True)
         assert x is not None
+
+
+# cuts the block's router may drop next to the cell's own (design review R5-1)
+def cut_macro(pin_rects_by_layer, obstructions=None):
+    return access.Macro("cut_pin", 2000, 2380, {"A": pin_rects_by_layer}, obstructions or {})
+
+
+@pytest.mark.parametrize("bottom, clashes", [(1190, False), (1185, True)], ids=["at-190", "185"])
+def test_mcon_spacing_to_a_cell_contact_beyond_the_li1(bottom, clashes):
+    macro = cut_macro({"li1": [(145, 500, 315, 1000)]})
+    found = access.cut_clashes(macro, {"mcon": [(145, bottom, 315, bottom + 170)]})
+    print(f"cut_pin: A's li1 up to 1.000 um, a cell mcon from {bottom / 1000:.3f} um: {len(found)} clashing places",
+          flush=True)
+    assert bool(found) == clashes
+
+
+@pytest.mark.parametrize("left, clashes", [(570, False), (565, True)], ids=["at-170", "165"])
+def test_via_spacing_to_a_cell_via_beside_the_met1(left, clashes):
+    macro = cut_macro({"li1": [(145, 500, 315, 670)], "met1": [(0, 500, 400, 800)]})
+    found = access.cut_clashes(macro, {"via": [(left, 575, left + 150, 725)]})
+    print(f"cut_pin: A's met1 up to 0.400 um, a cell via from {left / 1000:.3f} um: {len(found)} clashing places",
+          flush=True)
+    assert bool(found) == clashes
+
+
+def test_mcon_whose_pad_meets_an_obstruction_is_not_a_place():
+    macro = cut_macro({"li1": [(145, 500, 315, 670)]}, {"met1": [(0, 700, 460, 900)]})
+    found = access.cut_clashes(macro, {"mcon": [(145, 840, 315, 1010)]})
+    print(f"cut_pin: the router's pad would meet met1 OBS, so its place is not counted: {found}", flush=True)
+    assert found == []
+
+
+def test_contact_landed_on_exactly_is_not_a_clash():
+    macro = cut_macro({"li1": [(145, 500, 315, 670)]})
+    assert access.cut_clashes(macro, {"mcon": [(145, 500, 315, 670)]}) == []
+
+
+@pytest.mark.parametrize("order", [(100, 150), (150, 100)], ids=["near-first", "near-second"])
+def test_refusal_names_the_nearest_clash(order):
+    text = lef_text_with_a_strip()
+    cuts = {"mcon": [(145 + 170 + gap, 500, 315 + 170 + gap, 670) for gap in order]}
+    with pytest.raises(lef.LefError, match="0.100 um from the cell's own at \\(0.415, 0.500\\) um") as error:
+        lef.check_cuts("cut_pin", text, cuts)
+    print(f"cells mcons {order[0]} and {order[1]} nm beside A's li1: {error.value}", flush=True)
+
+
+def test_garbled_abstract_fails_the_cut_check():
+    text = lef_text_with_a_strip().replace("END cut_pin", "")
+    with pytest.raises(access.AccessError, match="has no END cut_pin") as error:
+        lef.check_cuts("cut_pin", text, {"mcon": []})
+    print(f"abstract without its END: {error.value}", flush=True)
+
+
+def lef_text_with_a_strip():
+    return "\n".join(["MACRO cut_pin", "  SIZE 2.000 BY 2.380 ;", "  PIN A", "    PORT", "      LAYER li1 ;",
+                      "        RECT 0.145 0.500 0.315 1.000 ;", "    END", "  END A", "END cut_pin", ""])

@@ -47,15 +47,11 @@ def forbidden(folder, gds):
     return contact_clash.mcon_faults(macro, "A", contact_clash.cuts(gds, "mcon_pin", "mcon"))
 
 
-@pytest.mark.xfail(strict=True, reason="own_contacts looks only at contacts that touch the li1 pin shape; a "
-                                       "contact of the net 50 nm past the pin's end, whose met1 is in the port, "
-                                       "leaves the whole strip open to the router's mcon under mcon.2")
 def test_contact_just_past_the_pin_end_is_kept_out_of_reach(tmp_path):
     gds = contact_cell(tmp_path, TRACK - 85, 1050)
-    faults = forbidden(tmp_path, gds)
-    report(f"contact 50 nm above A's pin, met1 in the port: {len(faults)} mcon places under mcon.2, "
-           f"for example {faults[-1][0] if faults else None}, {faults[-1][1] if faults else None}")
-    assert faults == []
+    with pytest.raises(lef.LefError, match="pin A lets the router put an mcon at .* from the cell's own") as error:
+        lef.abstract(gds, SCHEMATIC)
+    report(f"contact 50 nm above A's pin, met1 in the port: {error.value}")
 
 
 def test_contact_past_the_pin_end_with_met1_outside_the_port_is_out_of_reach(tmp_path):
@@ -126,16 +122,10 @@ def drawn_pin_cell(folder, offset):
     return gds
 
 
-@pytest.mark.xfail(strict=True, reason="a contact of the pin's net 0.315 to 0.355 um beside the track lies outside "
-                                       "the strip, so neither snap_contacts nor own_contacts sees it, while its "
-                                       "landing crosses the next track and joins the met1 port")
 def test_contact_beside_a_strip_without_its_own_is_out_of_reach(tmp_path):
-    gds = drawn_pin_cell(tmp_path, 340)
-    faults = forbidden(tmp_path, gds)
-    least = min((gap for _, near in faults for _, gap in near), default=None)
-    report(f"contact of A 340 nm beside its strip: {len(faults)} mcon places under mcon.2, least gap {least} nm, "
-           f"on a track crossing {[centre for centre, _ in faults if contact_clash.on_grid(centre)]}")
-    assert faults == []
+    with pytest.raises(lef.LefError, match="pin A lets the router put an mcon at .* from the cell's own") as error:
+        forbidden(tmp_path, drawn_pin_cell(tmp_path, 340))
+    report(f"contact of A 340 nm beside its strip: {error.value}")
 
 
 @pytest.mark.parametrize("offset", [300, 360])

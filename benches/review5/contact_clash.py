@@ -9,11 +9,6 @@ import klayout.db as db
 from monopitch.layout import access
 from monopitch.layout import template as tp
 
-MCON = 170
-MCON_SPACE = 190
-VIA = 150
-VIA_SPACE = 170
-STEP = 5
 CELLS = ("fa_1", "dbfa_1", "dlxtp_1", "dlxtn_1", "icg_1", "inv_1", "tie")
 
 
@@ -29,56 +24,21 @@ def cuts(gds, name, layer):
             for p in db.Region(cell.begin_shapes_rec(index)).each()]
 
 
-def clear(pin, layer, box):
-    return all(access.gap(box, other) >= access.SPACE[layer] for other in pin.others[layer])
-
-
-def candidates(rects, size):
-    """Every centre on the 5 nm grid where a square cut of the size lies inside the rects."""
-    half = size // 2
-    found = set()
-    for rect in rects:
-        for x in range(rect[0] + half, rect[2] - half + 1, STEP):
-            for y in range(rect[1] + half, rect[3] - half + 1, STEP):
-                if access.covered((x - half, y - half, x + half, y + half), rects):
-                    found.add((x, y))
-    return sorted(found)
-
-
-def clashes(centre, size, space, own):
-    """The cell's cuts nearer than the spacing to a cut at centre, other than one exactly on it."""
-    half = size // 2
-    box = (centre[0] - half, centre[1] - half, centre[0] + half, centre[1] + half)
-    return [(cut, access.gap(box, cut)) for cut in own if cut != box and access.gap(box, cut) < space]
+def faults(macro, pin_name, layer, own):
+    """The places of one pin where the router's cut on the layer clashes, each with its near cuts."""
+    found = {}
+    for pin, _, centre, cut, distance in access.cut_clashes(macro, {layer: own}):
+        if pin == pin_name:
+            found.setdefault(centre, []).append((cut, distance))
+    return sorted(found.items())
 
 
 def mcon_faults(macro, pin_name, own):
-    """Router mcons in the pin's li1 whose met1 pad the LEF allows, yet that come too near a cell mcon."""
-    pin = access.Pin(macro, pin_name)
-    faults = []
-    for centre in candidates(pin.shapes.get("li1", []), MCON):
-        pads = [access.around(*centre, half) for half in access.LI1_MET1]
-        if not any(clear(pin, "met1", pad) for pad in pads):
-            continue
-        near = clashes(centre, MCON, MCON_SPACE, own)
-        if near:
-            faults.append((centre, near))
-    return faults
+    return faults(macro, pin_name, "mcon", own)
 
 
 def via_faults(macro, pin_name, own):
-    """Router via1 on the pin's met1 whose pads the LEF allows, yet that come too near a cell via1."""
-    pin = access.Pin(macro, pin_name)
-    faults = []
-    for centre in candidates(pin.shapes.get("met1", []), VIA):
-        allowed = any(clear(pin, "met1", access.around(*centre, lower)) and
-                      clear(pin, "met2", access.around(*centre, upper)) for lower, upper in access.MET1_MET2)
-        if not allowed:
-            continue
-        near = clashes(centre, VIA, VIA_SPACE, own)
-        if near:
-            faults.append((centre, near))
-    return faults
+    return faults(macro, pin_name, "via", own)
 
 
 def on_grid(centre):

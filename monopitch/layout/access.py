@@ -12,6 +12,8 @@ MCON_HALF = 85
 LI1_MET1 = ((145, 115), (115, 145))
 MET1_MET2 = (((160, 130), (130, 160)), ((130, 160), (160, 130)), ((160, 130), (160, 130)))
 SPACE = {"met1": 140, "met2": 140}
+MCON, MCON_SPACE = 170, 190
+VIA, VIA_SPACE = 150, 170
 WIDTH = 140
 STUB = 3 * WIDTH
 SUPPLIES = ("VGND", "VPWR", "VNB", "VPB")
@@ -48,10 +50,14 @@ def read(path, name=None):
     path = Path(path)
     if not path.is_file():
         raise AccessError(f"{path}: no such LEF")
-    name = name or path.stem
+    return parse(path.read_text(), name or path.stem, path)
+
+
+def parse(text, name, path="LEF"):
+    """One macro of LEF text, as read() gives it."""
     macro, size, ports, obstructions = None, None, {}, {}
     target, layer, found = None, None, False
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+    for number, raw in enumerate(text.splitlines(), start=1):
         words = raw.split("#", 1)[0].replace(";", " ").split()
         if not words:
             continue
@@ -191,6 +197,48 @@ class Pin:
                     if self.via(x, y):
                         found.append(Point(self.name, x, y, "via"))
         return found
+
+
+def cut_places(rects, size):
+    """Every centre on the 5 nm grid where a square cut of the size lies inside the rects."""
+    half = size // 2
+    found = set()
+    for rect in rects:
+        for x in range(rect[0] + half, rect[2] - half + 1, tp.GRID):
+            for y in range(rect[1] + half, rect[3] - half + 1, tp.GRID):
+                if covered((x - half, y - half, x + half, y + half), rects):
+                    found.add((x, y))
+    return sorted(found)
+
+
+def cut_clashes(macro, cuts):
+    """Places where the abstract lets a router put a cut into a signal pin too near a cut of the cell.
+
+    cuts gives the cell's own mcon and via boxes. A router's mcon may go wherever it lies inside the
+    pin's li1 and one of its met1 pads keeps clear of the other metal; its via1 wherever it lies inside
+    the pin's met1 and both of its pads keep clear. It clashes when it comes nearer than the cut
+    spacing to a cut of the cell other than one it lands on exactly. Returns (pin, layer, centre, cut,
+    gap) for every such place.
+    """
+    found = []
+    for name in signal_pins(macro):
+        pin = Pin(macro, name)
+        for layer, rects, size, space, allowed in (
+                ("mcon", pin.shapes.get("li1", []), MCON, MCON_SPACE,
+                 lambda x, y: any(pin.clear("met1", around(x, y, half)) for half in LI1_MET1)),
+                ("via", pin.shapes.get("met1", []), VIA, VIA_SPACE,
+                 lambda x, y: any(pin.clear("met1", around(x, y, lower)) and pin.clear("met2", around(x, y, upper))
+                                  for lower, upper in MET1_MET2))):
+            half = size // 2
+            for x, y in cut_places(rects, size):
+                if not allowed(x, y):
+                    continue
+                box = (x - half, y - half, x + half, y + half)
+                for cut in cuts.get(layer, []):
+                    distance = gap(box, cut)
+                    if cut != box and distance < space:
+                        found.append((name, layer, (x, y), cut, distance))
+    return found
 
 
 def signal_pins(macro):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from monopitch.layout import pcells
+from monopitch.layout import access, pcells
 from monopitch.layout import template as tp
 from monopitch.netlist import cdl
 
@@ -185,7 +185,21 @@ def abstract(gds, schematic, name=None):
     if obstruction:
         lines += ["  OBS", *obstruction, "  END"]
     lines += [f"END {name}", "", "END LIBRARY", ""]
-    return "\n".join(lines)
+    text = "\n".join(lines)
+    check_cuts(name, text, {layer: [(box.left, box.bottom, box.right, box.top)
+                                    for box in (polygon.bbox() for polygon in layer_region(layout, cell, layer).each())]
+                            for layer in ("mcon", "via")})
+    return text
+
+
+def check_cuts(name, text, cuts):
+    """Refuse an abstract that lets the block's router put a cut too near one of the cell's own."""
+    clashes = access.cut_clashes(access.parse(text, name), cuts)
+    if clashes:
+        pin, layer, (x, y), cut, distance = min(clashes, key=lambda item: item[4])
+        raise LefError(f"{name}: pin {pin} lets the router put an {layer} at ({um(x)}, {um(y)}) um, "
+                       f"{distance / 1000:.3f} um from the cell's own at ({um(cut[0])}, {um(cut[1])}) um, "
+                       f"and {len(clashes)} such places in all")
 
 
 def sites():

@@ -765,7 +765,8 @@ def draw_pins(canvas, rows_by_name, metal, pins):
             y0, y1 = min(y0, y - HALF_LICON), max(y1, y + HALF_LICON)
         port = metal.get(net, {}).get(1) or db.Region()
         landings = db.Region()
-        for contact in snap_contacts(canvas, db.Box(track - HALF_LI, y0, track + HALF_LI, y1), track):
+        contacts, moved = snap_contacts(canvas, db.Box(track - HALF_LI, y0, track + HALF_LI, y1), track)
+        for contact in contacts:
             y0, y1 = min(y0, contact.bottom), max(y1, contact.top)
             landing = contact.enlarged(pcells.MET1_ENCLOSE_END, pcells.MET1_ENCLOSE)
             canvas.rect("met1", landing.left, landing.bottom, landing.right, landing.top)
@@ -773,6 +774,9 @@ def draw_pins(canvas, rows_by_name, metal, pins):
         port = (port + landings).merged()
         canvas.pin(net, "li1", track - HALF_LI, y0, track + HALF_LI, y1)
         met1_port(canvas, net, port)
+        if moved:
+            check_spacing(canvas, net, track, db.Region(moved).sized(pcells.MET1_ENCLOSE_END) +
+                          db.Region(db.Box(track - HALF_LI, y0, track + HALF_LI, y1)))
 
         # the met1 around the pin's own contacts is part of the port, where the router's contact lands
         labelled = [shape.text.trans.disp.to_p() for shape in canvas.cell.shapes(canvas.layer("met1.label")).each()
@@ -795,9 +799,9 @@ def snap_contacts(canvas, strip, track):
     found = [item.shape().bbox().transformed(item.trans())
              for item in canvas.cell.begin_shapes_rec_overlapping(layer, strip).each()]
     if all(box.center().x == track for box in found):
-        return found
+        return found, []
     canvas.cell.flatten(True)
-    moved = []
+    contacts, moved = [], []
     for shape in list(canvas.cell.shapes(layer).each_overlapping(strip)):
         box = shape.bbox()
         if box.width() != pcells.MCON or box.height() != pcells.MCON:
@@ -806,8 +810,25 @@ def snap_contacts(canvas, strip, track):
             box = db.Box(track - half, box.bottom, track + half, box.top)
             shape.box = box
             canvas.rect("li1", box.left, box.bottom, box.right, box.top)
-        moved.append(box)
-    return moved
+            moved.append(box)
+        contacts.append(box)
+    return contacts, moved
+
+
+def check_spacing(canvas, net, track, changed):
+    """Refuse a snap whose moved contact, landing or stretched li1 comes too near other shapes.
+
+    The cell router drew its metal before the snap, so nothing else keeps the moved shapes clear.
+    """
+    window = changed.bbox().enlarged(1000, 1000)
+    for name, space in (("mcon", pcells.MCON_SPACE), ("li1", LI_SPACE), ("met1", MET_SPACE)):
+        shapes = db.Region(canvas.cell.begin_shapes_rec_touching(canvas.layer(name), window)).merged()
+        near = changed.sized(space)
+        for pair in shapes.space_check(space, False, db.Metrics.Euclidian).each():
+            if near.interacting(db.Region(pair.bbox().enlarged(1, 1))).is_empty():
+                continue
+            raise PlanError(f"{canvas.name}: moving {net}'s contact onto x = {track} leaves {name} "
+                            f"{pair.distance()} nm apart at {pair.bbox().center()}, under {space}")
 
 
 def lane_port(canvas, row, net, track, start, end):
