@@ -641,11 +641,62 @@ Routing the blocks showed one more fault, listed as S10.
      - The router's contact overlaps dbfa_1's own contact at B0 and B1.
      - major
      - ``signoff run signoff/monopitch.toml --only routed`` on the hybrid block of ``make block`` at 2b8887e: Magic reports 3 of mcon.1 and KLayout 2 of ct.1 and ct.1_a at x = 18.18 um, where the router put an mcon on the pin's vertical track at 1.15 um and the cell's own gate contact sits at 1.17 um. The same run on sixteen found no DRC error. Listing every contact under a signal pin's li1 as an mcon obstruction kept detailed_route at 15 shorts, and listing only the contacts off the tracks at 16 shorts, so neither was kept.
-     - The cell's contacts under a pin must lie on the pin's vertical track, so that the router's cut lands on them exactly, as fa_1's A and B do. dbfa_1's B0, B1 and CIN, dlxtp_1's and dlxtn_1's clock pins and icg_1's CLK and GCLK have their own contact 20 to 120 nm off the track, and the cell router's 0.12 um grid cannot put it on the track yet.
-     - ``routed`` on the hybrid block in CI.
-     - Open (``monopitch:routed``).
+     - After a cell is routed, each of its contacts in a pin's li1 moves sideways onto the pin's vertical track, with li1 under it and a met1 landing around it (dbfa_1's B0, B1 and CIN, the latches' clock pins, icg_1's CLK and GCLK, 20 to 120 nm each). Where a pin's li1 holds a contact of the cell, its LEF PORT offers only that contact's square in li1, so the router's cut lands on it exactly, and the rest of that li1 is an obstruction. The LEF writer refuses a pin whose own contact is off the tracks, not one mcon, or reaches past the pin's li1. fa_1's input PORTs hold their whole met1, landings included.
+     - ``routed`` on both blocks in CI; tests/test_rowplan.py (contacts 20 and 120 nm either side move onto the track) and tests/test_lef.py (a contact 5 nm either side of the track, a narrow contact and one past the pin's end are refused)
+     - Closed at 64cdf58, where ``routed`` found no DRC error in either block.
 
 The reviewer found no fault in the block testbench, which caught nine clock and
 carry-in faults planted in generated netlists of both arrangements
 (``clock_faults.sh``) with 260 to 2,716 mismatches each. With zero-delay models
 it cannot see the race of finding S1, which only the race simulation guards.
+
+Review of the pin contact rule
+------------------------------
+
+The fix of S10 changes the plan's pin rule. Where a signal pin's li1 holds a
+contact of the cell, that contact lies on the pin's vertical track and the LEF
+PORT offers only its square in li1, so the router's contact lands on it
+exactly. A pin without a contact of its own keeps all of its li1 in the PORT.
+A reviewer who had no part in the change read the requirements and the changed
+rule, and ran probes of its own (benches/review5, with the commands and what
+they printed in its README). The failing cases are in
+tests/test_review5_lef.py and tests/test_review5_snap.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 22 22 16 16
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R5-1
+     - A contact just outside a pin's li1 is not seen.
+     - minor
+     - A crafted cell with a contact of A 50 nm past the end of A's li1, its met1 in A's PORT, left 28 places in the li1 where the router's mcon would come under mcon.2 spacing. A contact of A 340 nm beside the track, drawn through ``draw_pins``, left 4 such places. No cell drawn today has either.
+     - The LEF writer refuses an abstract that lets the router put an mcon (in a pin's li1, with a met1 pad clear of other metal) or a via1 (on a pin's met1, with both pads clear) nearer than the cut spacing to a cut of the cell, other than one it lands on exactly.
+     - tests/test_review5_lef.py (both crafted cells are refused) and tests/test_lef.py (a cell contact at 190 and 185 nm from the li1, a cell via at 170 and 165 nm from the met1, the nearest of two clashes in both orders, a garbled abstract)
+     - Closed.
+   * - R5-2
+     - The contact snap does not check spacing.
+     - minor
+     - Crafted rows in which the moved contact's met1 landing came 20 nm from another net's met1, the stretched li1 50 nm from another net's li1, two moved contacts 105 nm apart and a moved contact 160 nm from one beside the strip.
+     - After a snap, the cell is refused where the moved contact, its landing or the stretched li1 breaks mcon, li1 or met1 spacing. The cells drawn today pass unchanged.
+     - tests/test_review5_snap.py (each crafted row is refused)
+     - Closed.
+   * - R5-3
+     - Several pins reach one met1 track, under the plan's two.
+     - minor
+     - ``python -m monopitch.layout.access lef/*.lef --tracks 2`` finds 13 pins that reach one track at b6bd096. The reviewer counted 14 at 6b00ea3, before the change. The change moved dlxtp_1 GATE from one track to two and icg_1 GCLK lost its contact on the track at 0.51 um (its contact square is centred at 0.495 um). dbfa_1 B0, B1 and CIN, dlxtn_1 GATE_N and icg_1 GCLK offer one contact square and a landing that one track crosses. The others (dbfa_1 COUT, SUM0 and SUM1, the latches' D and fa_1's three input lanes) reached one track before the change.
+     - None yet. A second track needs each landing or lane widened over it in the cell's own routing, which is cell work.
+     - tests/test_review5_lef.py::test_pins_with_one_contact_square_reach_two_met1_tracks (xfail, strict)
+     - Open. Both blocks route with no violation as they are.
+
+The reviewer found no router cut too near a cell's own cut in the 31 signal
+pins of the seven routed cells, including dbfa_1's middle rail and every via1
+under a met1 PORT. The same probe flags B0 and B1 at the S10 places in the cells
+drawn before the change. In both streamed blocks every mcon and via1 merged to
+squares with no pair under the cut spacing (``routed_cuts.py``).

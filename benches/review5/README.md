@@ -21,3 +21,7 @@ Results of the review run on commit 64cdf58:
 | `mini_route.py --offset 340 --sheet` | 0 violations; the router reached A along met1 into the landing |
 
 The crafted cell shows the fault only at the LEF level. Four places in A's strip, one of them on the track crossing at (0.69, 1.87) um, are 170 nm from the cell's contact, but the router did not choose them in either run.
+
+## After the review
+
+The model of `contact_clash.py` became the LEF writer's own check (`access.cut_clashes`, called by `lef.abstract`), and the probe now calls it, so both crafted cells above are refused when their abstract is written. The contact snap refuses a moved contact that breaks mcon, li1 or met1 spacing. Design review, section Review of the pin contact rule, lists the findings and their status.
