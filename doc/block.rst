@@ -148,16 +148,20 @@ die adds the margins that hold the pins.
 
 .. include:: block_figures.rst
 
-In the CI run at 5792e42, on two cores of an 8-core machine that other runs
-shared, generation took under 0.1 s, routing 225 s (hybrid) and 229 s
+In the CI run at 64cdf58, on two cores of an 8-core machine that other runs
+shared, generation took under 0.1 s, routing 242 s (hybrid) and 234 s
 (sixteen) with two threads, and streaming 0.1 s each. Both blocks end
 detailed_route with no violation, and check_placement passes before and after
-routing. signoff's ``routed`` check finds both blocks equal to their netlists
-in LVS (2,775 devices for the hybrid, 2,792 for sixteen) and the sixteen block
-clean in DRC. The hybrid block holds two mcon overlaps at dbfa_1's B0 and B1
-pins, where the router's contact on the pin's vertical track lands 20 nm beside
-the cell's own gate contact, so its ``routed`` item stays open (Design review,
-section Review of the slice stack, finding S10).
+routing. signoff's ``routed`` check passes on the hybrid block, and on the
+sixteen-stage block every item passes but the one that asks for fa_1, which that
+arrangement does not hold (signoff/pending, ``monopitch-sixteen:routed:uses/fa_1``).
+
+The router never sees a cell's own contacts, because the LEF carries no cut
+layer. Where a signal pin's li1 holds a contact of the cell, that contact sits
+on the pin's vertical track and the pin's LEF PORT offers only its square in
+li1, so the router's contact lands on it exactly (Design review, section Review
+of the pin contact rule). The LEF writer refuses an abstract that would let the
+router put an mcon or via1 nearer than the cut spacing to one of the cell's own.
 
 ``make test`` runs the block's Icarus testbench on both arrangements
 (``make icarus-block ARRANGEMENT=hybrid``), then signoff, whose ``routed`` check
