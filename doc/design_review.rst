@@ -643,7 +643,7 @@ Routing the blocks showed one more fault, listed as S10.
      - ``signoff run signoff/monopitch.toml --only routed`` on the hybrid block of ``make block`` at 2b8887e: Magic reports 3 of mcon.1 and KLayout 2 of ct.1 and ct.1_a at x = 18.18 um, where the router put an mcon on the pin's vertical track at 1.15 um and the cell's own gate contact sits at 1.17 um. The same run on sixteen found no DRC error. Listing every contact under a signal pin's li1 as an mcon obstruction kept detailed_route at 15 shorts, and listing only the contacts off the tracks at 16 shorts, so neither was kept.
      - After a cell is routed, each of its contacts in a pin's li1 moves sideways onto the pin's vertical track, with li1 under it and a met1 landing around it (dbfa_1's B0, B1 and CIN, the latches' clock pins, icg_1's CLK and GCLK, 20 to 120 nm each). Where a pin's li1 holds a contact of the cell, its LEF PORT offers only that contact's square in li1, so the router's cut lands on it exactly, and the rest of that li1 is an obstruction. The LEF writer refuses a pin whose own contact is off the tracks, not one mcon, or reaches past the pin's li1. fa_1's input PORTs hold their whole met1, landings included.
      - ``routed`` on both blocks in CI; tests/test_rowplan.py (contacts 20 and 120 nm either side move onto the track) and tests/test_lef.py (a contact 5 nm either side of the track, a narrow contact and one past the pin's end are refused)
-     - Closed at 64cdf58, where ``routed`` found no DRC error in either block.
+     - Closed. In the CI run at 64cdf58 ``routed`` found no DRC error in either block.
 
 The reviewer found no fault in the block testbench, which caught nine clock and
 carry-in faults planted in generated netlists of both arrangements

@@ -189,6 +189,8 @@ The row plans name the contacts that a pin offers, as a met1 track and the side 
 
 It prints one line per pin with the met1 tracks it reaches and exits with status 1 if a pin reaches fewer than ``--tracks`` of them (default 1).
 
+The router does not see a cell's own contacts, because the LEF carries no cut layer, so a contact that it drops into a pin beside one of the cell's would overlap it or break mcon.2. After a cell is routed, each of its contacts inside a pin's li1 moves sideways onto the pin's vertical track, with li1 under it and a met1 landing around it, and the cell is refused if the move breaks mcon, li1 or met1 spacing. The LEF PORT of such a pin offers only that contact's square in li1, so the router's contact lands on it exactly, and the rest of the pin's li1 becomes an obstruction. A pin without a contact of its own offers all of its li1. The LEF writer refuses a pin whose own contact is off the tracks or reaches past the pin's li1, and an abstract that lets the router put an mcon or a via1 into a pin nearer than the cut spacing to a cut of the cell, other than one it lands on exactly.
+
 Status of the proof
 -------------------
 
