@@ -691,7 +691,7 @@ tests/test_review5_lef.py and tests/test_review5_snap.py.
      - Several pins reach one met1 track, under the plan's two.
      - minor
      - ``python -m monopitch.layout.access lef/*.lef --tracks 2`` finds 13 pins that reach one track at b6bd096. The reviewer counted 14 at 6b00ea3, before the change. The change moved dlxtp_1 GATE from one track to two and icg_1 GCLK lost its contact on the track at 0.51 um (its contact square is centred at 0.495 um). dbfa_1 B0, B1 and CIN, dlxtn_1 GATE_N and icg_1 GCLK offer one contact square and a landing that one track crosses. The others (dbfa_1 COUT, SUM0 and SUM1, the latches' D and fa_1's three input lanes) reached one track before the change.
-     - None yet. A second track needs each landing or lane widened over it in the cell's own routing, which is cell work.
+     - None yet. A second track needs each landing or lane widened over it in the cell's own routing, which is cell work. A trial on 88f896b, not kept, held a second access track for dbfa_1's B0 (1.53 um, west), B1 (1.53 um, east) and CIN (0.85 um, east) and joined it to the pin's contact landing in met1. The cell then routed and those three pins reached two tracks, but A0 and A1 fell to one. Six pairs of second access tracks for A0 and A1 (0.85 or 1.53 um, east or west) each left the cell router with clashes after 40 rounds.
      - tests/test_review5_lef.py::test_pins_with_one_contact_square_reach_two_met1_tracks (xfail, strict)
      - Open. Both blocks route with no violation as they are.
 
