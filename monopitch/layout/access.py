@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from monopitch.layout import pcells
 from monopitch.layout import template as tp
 
 # contacts of the technology LEF, half sizes in nm: the cut, and the metal below and above in both turns
@@ -12,8 +13,6 @@ MCON_HALF = 85
 LI1_MET1 = ((145, 115), (115, 145))
 MET1_MET2 = (((160, 130), (130, 160)), ((130, 160), (160, 130)), ((160, 130), (160, 130)))
 SPACE = {"met1": 140, "met2": 140}
-MCON, MCON_SPACE = 170, 190
-VIA, VIA_SPACE = 150, 170
 WIDTH = 140
 STUB = 3 * WIDTH
 SUPPLIES = ("VGND", "VPWR", "VNB", "VPB")
@@ -224,9 +223,9 @@ def cut_clashes(macro, cuts):
     for name in signal_pins(macro):
         pin = Pin(macro, name)
         for layer, rects, size, space, allowed in (
-                ("mcon", pin.shapes.get("li1", []), MCON, MCON_SPACE,
+                ("mcon", pin.shapes.get("li1", []), pcells.MCON, pcells.MCON_SPACE,
                  lambda x, y: any(pin.clear("met1", around(x, y, half)) for half in LI1_MET1)),
-                ("via", pin.shapes.get("met1", []), VIA, VIA_SPACE,
+                ("via", pin.shapes.get("met1", []), pcells.VIA, pcells.VIA_SPACE,
                  lambda x, y: any(pin.clear("met1", around(x, y, lower)) and pin.clear("met2", around(x, y, upper))
                                   for lower, upper in MET1_MET2))):
             half = size // 2
