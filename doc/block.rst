@@ -39,6 +39,10 @@ The block implements rtl/adder32.v. It has two operand banks (A and B) and a
 A new A can therefore be added to a held B, and the result can be held while
 new operands are loaded.
 
+The operand banks close when their gated clocks (gclk_a and gclk_b) fall, later
+than CLK falls at the pin by the clock gate's delay into the bank, and an A or B
+that changes before then is taken into the sum. Change A and B after CLK rises.
+
 Cells and rows
 --------------
 

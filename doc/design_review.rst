@@ -700,3 +700,25 @@ pins of the seven routed cells, including dbfa_1's middle rail and every via1
 under a met1 PORT. The same probe flags B0 and B1 at the S10 places in the cells
 drawn before the change. In both streamed blocks every mcon and via1 merged to
 squares with no pair under the cut spacing (``routed_cuts.py``).
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 22 22 16 16
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - Three statements misled.
+     - minor
+     - Operands changing after CLK fell were summed, a GATE rise after a slow CLK's midpoint reached GCLK, and tie's recovery time depended on start and gmin.
+     - Three pages reworded.
+     - None, documents only.
+     - Closed.

@@ -3,7 +3,7 @@ icg_1
 
 icg_1 is an integrated clock gate. Its enable latch is transparent while CLK
 is low, so GATE is captured before CLK rises, and GCLK is CLK and the latched
-enable. A change of GATE while CLK is high cannot reach GCLK until the next
+enable. A change of GATE after its hold time cannot reach GCLK until the next
 cycle. The cell takes the place of the kit's sky130_fd_sc_hd__dlclkp_1 in
 17.517 um2, the same area as dlclkp_1.
 
@@ -298,6 +298,9 @@ searches run together, one transient per step.
 The holds of icg_1 are earlier than the kit's for both GATE edges at every
 corner, so the glitch sweep, which starts at the later of the kit's hold and
 the rising CLK, never starts before icg_1's own hold.
+
+These holds are for 100 ps ramps. With a slow CLK edge, a rising GATE shortly
+after CLK's half-supply point can still be taken in that cycle.
 
 Sizing
 ~~~~~~

@@ -50,8 +50,7 @@ outside the project, on the two devices of the CDL with 1 fF on each output,
 the kit's combined models and ``set ngbehavior=hsa``. With both outputs
 discharged and VPWR rising from 0 V in 1 us, HI ended at VPWR and LO at VGND
 at all three corners. Started with HI low and LO high, the cell reached HI
-above 90 % and LO below 10 % of the supply after 21 us at tt_027C_1v80,
-9.3 us at ss_125C_1v60 and 39 us at ff_n40C_1v95.
+above 90 % and LO below 10 % of the supply through leakage alone.
 
 The kit's conb_1 ties its outputs to the rails through poly resistors and has
 no transistor, so tie differs from it in diffusion, poly and met1, as
